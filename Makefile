@@ -1,0 +1,43 @@
+# Phaser: set-up, state table, benches, tests and sign-off
+CONFIG := signoff/phaser.toml
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+SHELL := bash
+.SHELLFLAGS := -o pipefail -c
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: setup check test signoff sweep table paths saves clean
+
+$(VENV)/.installed: requirements.txt tools/setup.sh
+	tools/setup.sh
+
+setup: $(VENV)/.installed
+
+# Unit tests, then the whole sign-off; fails on SIGNOFF FAIL or ERROR
+check: test signoff
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
+
+# Typical sweep of all 64 x 8 states and the phase bench, then their table
+sweep: setup
+	signoff sim $(CONFIG) sweep --corner tt
+	signoff sim $(CONFIG) phase --corner tt
+	$(PYTHON) tools/results_table.py build/signoff/phaser.sim.phase/spec/values.csv \
+	  --label "signoff sim, phase bench at tt"
+
+# Design-time generators; their outputs are committed
+paths: setup
+	$(PYTHON) tools/measure_paths.py tables/path_responses.csv
+
+table: setup
+	$(PYTHON) tools/make_state_table.py --paths tables/path_responses.csv
+
+saves: setup
+	$(PYTHON) tools/make_saves.py
+
+clean:
+	rm -rf build

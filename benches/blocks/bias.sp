@@ -1,0 +1,121 @@
+bias block bench: wake-up and power-down into idac at code 64
+
+.option method=gear reltol=1e-4
+
+vsupply vdd 0 {vdd}
+
+* en from a 200 ohm driver with 100 ps edges
+venable en_drive 0 pulse(0 {vdd} 5n 100p 100p 30n 100n)
+xen_res en_drive en 0 rppd w=2u l=1.54u
+
+* code 64
+vcode_high d6 0 {vdd}
+vd0 d0 0 0
+vd5 d5 0 0
+vd4 d4 0 0
+vd3 d3 0 0
+vd2 d2 0 0
+vd1 d1 0 0
+
+* stand-in loads: ppf bias and decoupling, quad bases, pol_drive, gain-stage gates
+cload_vb vb 0 2p
+cload_vqh vqh 0 1p
+cload_vql vql 0 0.5p
+cload_vg vg 0 0.6p
+rload_vb vb 0 400k
+rload_vqh vqh 0 300k
+
+* gain-stage gate kick at 25 ns: 60 fC out of vg
+ikick vg 0 pulse(0 60u 25n 100p 100p 1n 100n)
+
+* held tails and collector nodes
+vtail_i tail_i 0 0.45
+vtail_q tail_q 0 0.45
+vcol_ip col_ip 0 1.15
+vcol_in col_in 0 1.15
+vcol_qp col_qp 0 1.15
+vcol_qn col_qn 0 1.15
+
+xbias en vdd 0 iref_bias vb vqh vql vg pd bias
+viref iref_bias iref 0
+xdac tail_i tail_q col_ip col_in col_qp col_qn iref en d6 d5 d4 d3 d2 d1 d0 vdd 0 idac
+
+.control
+set num_threads=1
+save v(vb) v(vqh) v(vql) v(vg) v(pd) i(viref) i(vsupply) i(vtail_i)
+tran 10p 50n
+
+let t_final = 33n
+let t_start = 5n
+meas tran vb_v find v(vb) at=33n
+meas tran vqh_v find v(vqh) at=33n
+meas tran vql_v find v(vql) at=33n
+meas tran vg_v find v(vg) at=33n
+meas tran pd_enabled_v find v(pd) at=33n
+meas tran pd_off_v find v(pd) at=45n
+meas tran iref_a find i(viref) at=33n
+meas tran tail_i_a find i(vtail_i) at=33n
+meas tran powerdown_a avg i(vsupply) from=2n to=4.5n
+meas tran enabled_a avg i(vsupply) from=30n to=33n
+meas tran vg_low min v(vg) from=25n to=30n
+meas tran rails_off_v max v(vqh) from=45n to=50n
+
+let window = (time gt t_start) * (time lt t_final)
+let bad_vb = (abs(v(vb) - vb_v) gt 0.01 * vb_v) * window * time
+let bad_vqh = (abs(v(vqh) - vqh_v) gt 0.01 * vqh_v) * window * time
+let bad_vql = (abs(v(vql) - vql_v) gt 0.01 * vql_v) * window * time
+let bad_vg = (abs(v(vg) - vg_v) gt 0.01 * vg_v) * window * (time lt 25n) * time
+let bad_iref = (abs(i(viref) - iref_a) gt 0.01 * abs(iref_a)) * window * time
+let bad_tail = (abs(i(vtail_i) - tail_i_a) gt 0.01 * abs(tail_i_a)) * window * time
+let settle_vb = (vecmax(bad_vb) - t_start) * 1e9
+let settle_vqh = (vecmax(bad_vqh) - t_start) * 1e9
+let settle_vql = (vecmax(bad_vql) - t_start) * 1e9
+let settle_vg = (vecmax(bad_vg) - t_start) * 1e9
+let rails_settle = vecmax(settle_vb)
+if settle_vqh gt rails_settle
+  let rails_settle = settle_vqh
+end
+if settle_vql gt rails_settle
+  let rails_settle = settle_vql
+end
+if settle_vg gt rails_settle
+  let rails_settle = settle_vg
+end
+let after_kick = (time gt 26.1n) * (time lt t_final)
+let bad_kick = (abs(v(vg) - vg_v) gt 0.005 * vg_v) * after_kick * time
+let kick_settle = (vecmax(bad_kick) - 26.1n) * 1e9
+if kick_settle lt 0
+  let kick_settle = 0
+end
+let overshoot = vecmax((v(vg) - vg_v) * after_kick) * 1e3
+let iref_settle = (vecmax(bad_iref) - t_start) * 1e9
+let tail_settle = (vecmax(bad_tail) - t_start) * 1e9
+let iref_ua = iref_a * 1e6
+let tail_i_ua = -tail_i_a * 1e6
+let powerdown_ua = -powerdown_a * 1e6
+let enabled_ma = -enabled_a * 1e3
+let vg_dip_mv = (vg_v - vg_low) * 1e3
+
+echo "vb_v = $&vb_v"
+echo "vqh_v = $&vqh_v"
+echo "vql_v = $&vql_v"
+echo "vg_v = $&vg_v"
+echo "pd_enabled_v = $&pd_enabled_v"
+echo "pd_off_v = $&pd_off_v"
+echo "iref_ua = $&iref_ua"
+echo "tail_i_ua = $&tail_i_ua"
+echo "vb_settle_ns = $&settle_vb"
+echo "vqh_settle_ns = $&settle_vqh"
+echo "vql_settle_ns = $&settle_vql"
+echo "vg_settle_ns = $&settle_vg"
+echo "rails_settle_ns = $&rails_settle"
+echo "iref_settle_ns = $&iref_settle"
+echo "tail_settle_ns = $&tail_settle"
+echo "vg_kick_dip_mv = $&vg_dip_mv"
+echo "vg_kick_settle_ns = $&kick_settle"
+echo "vg_kick_overshoot_mv = $&overshoot"
+echo "rails_off_v = $&rails_off_v"
+echo "powerdown_current_ua = $&powerdown_ua"
+echo "enabled_current_ma = $&enabled_ma"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurement, state-table and bench post-processing code of the phaser."""

@@ -1,0 +1,168 @@
+"""Figures of the analog benches, printed as `name = value` for signoff.
+
+Usage: python3 -m phaser.post BENCH, run by signoff after each deck with
+SIGNOFF_DIR set to the run folder.
+"""
+
+import sys
+
+import numpy as np
+
+from phaser import enable, metrics
+from phaser.spicedata import (BenchDataError, flatten, parse_subcircuits, read_complex_table,
+                              read_raw, signoff_dir)
+
+FREQUENCY_HZ = 28e9
+
+
+def _at_frequency(freq, response, target=FREQUENCY_HZ):
+    index = int(np.argmin(np.abs(freq - target)))
+    if abs(freq[index] - target) > 1e6:
+        raise BenchDataError(f"no point at {target / 1e9:g} GHz")
+    return response[index]
+
+
+def _check_band(freq, low=25e9, high=31e9):
+    if abs(freq[0] - low) > 1e6 or abs(freq[-1] - high) > 1e6:
+        raise BenchDataError(f"sweep runs {freq[0] / 1e9:g} to {freq[-1] / 1e9:g} GHz, not 25 to 31")
+
+
+def phase_figures(folder):
+    freq, response = read_complex_table(folder / "phase.dat", metrics.PHASE_STATES, 13)
+    _check_band(freq)
+    return {
+        "rms_phase_error_deg": metrics.worst(metrics.rms_phase_error_deg(response)),
+        "rms_gain_error_db": metrics.worst(metrics.rms_gain_error_db(response)),
+        "monotonic_steps": metrics.monotonic_steps(_at_frequency(freq, response)),
+        "peak_gain_db": metrics.peak_gain_db(response) + metrics.AVAILABLE_GAIN_OFFSET_DB,
+    }
+
+
+def sweep_figures(folder):
+    states = metrics.GAIN_STATES * metrics.PHASE_STATES
+    freq, response = read_complex_table(folder / "sweep.dat", states, 7)
+    _check_band(freq)
+    by_gain = response.reshape(freq.size, metrics.GAIN_STATES, metrics.PHASE_STATES)
+    return {
+        "rms_phase_error_deg": metrics.worst(metrics.rms_phase_error_deg(by_gain)),
+        "rms_gain_error_db": metrics.worst(metrics.rms_gain_error_db(by_gain)),
+    }
+
+
+def gain_figures(folder):
+    states = metrics.GAIN_STATES * metrics.PHASE_STATES
+    freq, response = read_complex_table(folder / "gain.dat", states, 1)
+    single = _at_frequency(freq, response).reshape(metrics.GAIN_STATES, metrics.PHASE_STATES)
+    return {"gain_step_error_db": metrics.gain_step_error_db(single)}
+
+
+def mismatch_figures(folder):
+    freq, response = read_complex_table(folder / "mismatch.dat", metrics.PHASE_STATES, 1)
+    single = _at_frequency(freq, response)
+    return {
+        "rms_phase_error_deg": float(metrics.rms_phase_error_deg(single)),
+        "rms_gain_error_db": float(metrics.rms_gain_error_db(single)),
+    }
+
+
+def _edges(time, control):
+    threshold = 0.5 * (np.max(control) + np.min(control))
+    high = control > threshold
+    rising = np.flatnonzero(~high[:-1] & high[1:])
+    falling = np.flatnonzero(high[:-1] & ~high[1:])
+    if rising.size != 1 or falling.size != 1 or falling[0] < rising[0]:
+        raise BenchDataError("en does not rise once and then fall once")
+    return float(time[rising[0] + 1]), float(time[falling[0] + 1])
+
+
+def device_voltages(folder, data):
+    """Extreme HBT and hv MOS terminal voltages over a transient."""
+    texts = [(folder / name).read_text() for name in ("run.sp", "cells.spice")
+             if (folder / name).is_file()]
+    if len(texts) != 2:
+        raise BenchDataError("run.sp or cells.spice missing from the run folder")
+    subcircuits, top = parse_subcircuits(texts)
+    hbts = flatten(subcircuits, top, {"npn13g2"})
+    mos = flatten(subcircuits, top, {"sg13_hv_nmos", "sg13_hv_pmos"})
+    if not hbts or not mos:
+        raise BenchDataError("no HBT or hv MOS found in the netlist")
+
+    def voltage(node):
+        if node == "0":
+            return 0.0
+        key = f"v({node})"
+        if key not in data:
+            raise BenchDataError(f"node {node} was not saved")
+        return data[key]
+
+    vce = [voltage(c) - voltage(e) for _, _, (c, b, e, *_) in hbts]
+    veb = [voltage(e) - voltage(b) for _, _, (c, b, e, *_) in hbts]
+    hv = []
+    for _, _, (d, g, s, b) in mos:
+        vd, vg, vs = voltage(d), voltage(g), voltage(s)
+        hv.append(np.maximum.reduce([np.abs(vd - vs), np.abs(vg - vs), np.abs(vg - vd)]))
+    return np.array(vce), np.array(veb), np.array(hv), len(hbts), len(mos)
+
+
+def enable_figures(folder):
+    reference = read_raw(folder / "enable_reference.raw")
+    main = read_raw(folder / "enable.raw")
+    time = main["time"]
+    rise, fall = _edges(time, main["v(en_drive)"])
+
+    ref_time = reference["time"]
+    _, ref_phasors = enable.tone_phasors(ref_time, reference["v(rfout)"], FREQUENCY_HZ,
+                                         ref_time[-1] - 1e-9, ref_time[-1], periods=1.0, hop=1.0)
+    final = np.mean(ref_phasors)
+    ends, phasors = enable.tone_phasors(time, main["v(rfout)"], FREQUENCY_HZ, rise, fall)
+    settle = enable.settle_time(ends, phasors, final, rise)
+
+    vdd_current = -main["i(vvdd)"]
+    vddd_current = -main["i(vvddd)"]
+    vdd = main["v(vdd)"]
+    vddd = main["v(vddd)"]
+    powerdown = enable.window_mean(time, vdd_current, rise - 2e-9, rise - 0.2e-9)
+    power = enable.window_mean(time, vdd * vdd_current + vddd * vddd_current, fall - 5e-9, fall - 0.2e-9)
+
+    vce, veb, hv, _, _ = device_voltages(folder, main)
+    enabled = (time > fall - 5e-9) & (time < fall - 0.2e-9)
+    return {
+        "settle_ns": settle * 1e9,
+        "powerdown_current_ua": powerdown * 1e6,
+        "supply_power_mw": power * 1e3,
+        "hbt_vce_max_v": float(np.max(vce)),
+        "hbt_vce_min_v": float(np.min(vce[:, enabled])),
+        "hbt_veb_reverse_max_v": float(np.max(veb)),
+        "hv_voltage_max_v": float(np.max(hv)),
+    }
+
+
+BENCHES = {
+    "phase": phase_figures,
+    "sweep": sweep_figures,
+    "gain": gain_figures,
+    "mismatch": mismatch_figures,
+    "enable": enable_figures,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m phaser.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](signoff_dir())
+    except (BenchDataError, ValueError, OSError) as error:
+        print(f"post {argv[0]}: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"post {argv[0]}: error: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

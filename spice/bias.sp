@@ -1,0 +1,99 @@
+.subckt bias en vdd vss iref vb vqh vql vg pd
+
+* ENABLE LOGIC
+xen_inv_n enable_b en vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xen_inv_p enable_b en vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpd_inv_n pd en vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpd_inv_p pd en vdd vdd sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* iref is held back about 4 ns after en rises and cut as soon as en falls
+xrelease_res enable_b release_rc vss rppd w=0.5u l=29u ; 15 kohm
+xrelease_cap release_rc vss cap_cmim w=11.5u l=11.5u ; 200 fF, about 4 ns to iref with the inverters
+xlate_inv_n enable_late release_rc vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlate_inv_p enable_late release_rc vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand_na release_b en nand_mid vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand_nb nand_mid enable_late vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand_pa release_b en vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand_pb release_b enable_late vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xwindow_na start_window enable_b vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xwindow_nb start_window enable_late vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xwindow_pa window_mid enable_b vdd vdd sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xwindow_pb start_window enable_late window_mid vdd sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* MASTER CURRENT
+* 40 uA from (vdd - Vsg) across rppd, so every I.R drop below scales with vdd and not with the
+* resistor corner. The iref it sets moves about +/-20% over the corners.
+xmaster_diode pgate pgate vdd vdd sg13_hv_pmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmaster_res pgate master_low vss rppd w=0.5u l=110u ; 57 kohm
+xmaster_switch master_low en vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmaster_park pgate en vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xiref_out iref_high pgate vdd vdd sg13_hv_pmos w=12.6u l=0.6u ng=2 as=3.59p ad=3.59p ps=20u pd=20u ; 63 uA
+xiref_switch iref release_b iref_high vdd sg13_hv_pmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xstack_out stack_top pgate vdd vdd sg13_hv_pmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; 40 uA
+xvg_out vg_rep pgate vdd vdd sg13_hv_pmos w=6u l=0.6u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u ; 30 uA
+xsink_out ngate pgate vdd vdd sg13_hv_pmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA
+
+* follower pull-downs
+xsink_diode ngate ngate vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsink_vb vb ngate vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 40 uA, 2 pF of load
+xsink_vqh vqh ngate vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 40 uA
+xsink_vql vql ngate vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 20 uA
+xsink_loop loop_gate ngate vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 40 uA
+xsink_level vg_in ngate vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 10 uA
+
+* BASE RAILS
+* One stack gives vb = 0.45 V + VBE and vqh = vb + 0.70 V through isolated NMOS followers
+* (bulk to source) whose Vgs the stack replicates at the same 5 uA/um.
+* The HBT runs at 40 uA instead of 62.5 uA, so the bottom resistor takes 0.46 V to make up
+* the missing VT ln(1.6).
+xstack_res_high stack_top stack_mid vss rppd w=0.5u l=36.3u ; 18.9 kohm, 0.70 V with the followers' load
+xstack_follow_rep stack_mid stack_mid vb_rep vb_rep sg13_hv_nmos w=8u l=0.6u ng=2 as=1.9p ad=1.9p ps=15.1u pd=15.1u
+xstack_hbt vb_rep vb_rep stack_low vss npn13G2 Nx=1
+xstack_res_low stack_low vss vss rppd w=0.5u l=22.2u ; 11.55 kohm, 0.46 V
+
+xfollow_vqh vdd stack_top vqh vqh sg13_hv_nmos w=8u l=0.6u ng=2 as=2.28p ad=2.28p ps=13.1u pd=13.1u ; 40 uA at the replica's density
+xfollow_vb vdd stack_mid vb vb sg13_hv_nmos w=8u l=0.6u ng=2 as=2.28p ad=2.28p ps=13.1u pd=13.1u ; 40 uA at the replica's density
+xfollow_vql vdd stack_mid vql vql sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* GAIN-STAGE GATE RAIL
+* Replica: an isolated NMOS at the gain stage's 5 uA/um standing on a copy of vqh, so the
+* quad collectors sit one VBE above the quad emitters. A resistor-referenced 1.85 V base
+* scaled with vdd and left the quads 0.45 V at ss_cold.
+xvg_rep vg_rep vg_rep vg_base vg_base sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA
+xfollow_vg_base vdd stack_top vg_base vg_base sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA of its own
+xsink_vg_base vg_base ngate vss vss sg13_hv_nmos w=3u l=0.6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 30 uA, takes the replica's 20 uA too
+xvg_level vg_in vg_in vg_rep vdd sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA, the sense PMOS's density
+
+* No NMOS follower fits under vdd here, so vg is a flipped voltage follower: the sense PMOS
+* runs at the level PMOS's density and the pass PMOS closes the loop through loop_gate.
+* This is a feedback loop; the block bench shows its start-up and a 60 fC load kick.
+xvg_sense loop_gate vg_in vg vdd sg13_hv_pmos w=8u l=0.6u ng=2 as=1.9p ad=1.9p ps=15.1u pd=15.1u ; 40 uA
+xvg_pass vg loop_gate vdd vdd sg13_hv_pmos w=20u l=0.6u ng=4 as=4.75p ad=4.75p ps=31.9u pd=31.9u
+
+* Until iref is released the sense gate is pulled a little below its final level, so vg
+* comes up from below. Without it vg_in falls from its parked level at 10 uA and vg
+* overshoots to near vdd, then creeps back at the sense current.
+xvg_in_hold vg_in start_window vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 10 uA
+
+* POWER-DOWN
+xpark_loop loop_gate en vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpark_ngate ngate enable_b vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpark_top stack_top enable_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpark_mid stack_mid enable_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpark_vg_rep vg_rep enable_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the sense gate is parked high, else the sense PMOS conducts backwards and opens the pass device
+xpark_vg_in vg_in en vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclamp_vb vb enable_b vss vss sg13_hv_nmos w=10u l=0.6u ng=2 as=1.9p ad=1.9p ps=15.1u pd=15.1u
+xclamp_vqh vqh enable_b vss vss sg13_hv_nmos w=10u l=0.6u ng=2 as=1.9p ad=1.9p ps=15.1u pd=15.1u
+xclamp_vql vql enable_b vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xclamp_vg vg enable_b vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* WIRE ESTIMATES
+xwire_vb vb vss cparasitic c=20f
+xwire_vqh vqh vss cparasitic c=20f
+xwire_vql vql vss cparasitic c=20f
+xwire_vg vg vss cparasitic c=20f
+xwire_iref iref vss cparasitic c=20f
+xwire_pgate pgate vss cparasitic c=10f
+.ends bias

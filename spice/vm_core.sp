@@ -1,0 +1,60 @@
+.subckt vm_core ip in qp qn tail_i tail_q col_ip col_in col_qp col_qn bmi_p bmi_n bai_p bai_n bmq_p bmq_n baq_p baq_n out_p out_n vss
+
+* Every npn13G2 instance carries its own collector-substrate network (about 23 fF
+* less 1.5 fF per Nx, through 300 + 100 Nx ohm), so each side is one Nx-scaled
+* device instead of a row of unit instances. The 7:1 quad split rests on the
+* Nx scaling of the model.
+
+* I TRANSCONDUCTOR
+* 8 units a side: 0.5 mA full scale at 62.5 uA a unit
+xpair_ip col_ip ip tail_i vss npn13G2 Nx=8
+xpair_in col_in in tail_i vss npn13G2 Nx=8
+
+* I MAIN QUAD
+* 7 units: 0.4375 mA of the 0.5 mA node
+xmain_i1 out_p bmi_p col_ip vss npn13G2 Nx=7
+xmain_i2 out_n bmi_n col_ip vss npn13G2 Nx=7
+xmain_i3 out_n bmi_p col_in vss npn13G2 Nx=7
+xmain_i4 out_p bmi_n col_in vss npn13G2 Nx=7
+
+* I AUXILIARY QUAD
+* 1 unit: 0.0625 mA
+xaux_i1 out_p bai_p col_ip vss npn13G2 Nx=1
+xaux_i2 out_n bai_n col_ip vss npn13G2 Nx=1
+xaux_i3 out_n bai_p col_in vss npn13G2 Nx=1
+xaux_i4 out_p bai_n col_in vss npn13G2 Nx=1
+
+* Q TRANSCONDUCTOR
+xpair_qp col_qp qp tail_q vss npn13G2 Nx=8
+xpair_qn col_qn qn tail_q vss npn13G2 Nx=8
+
+* Q MAIN QUAD
+xmain_q1 out_p bmq_p col_qp vss npn13G2 Nx=7
+xmain_q2 out_n bmq_n col_qp vss npn13G2 Nx=7
+xmain_q3 out_n bmq_p col_qn vss npn13G2 Nx=7
+xmain_q4 out_p bmq_n col_qn vss npn13G2 Nx=7
+
+* Q AUXILIARY QUAD
+xaux_q1 out_p baq_p col_qp vss npn13G2 Nx=1
+xaux_q2 out_n baq_n col_qp vss npn13G2 Nx=1
+xaux_q3 out_n baq_p col_qn vss npn13G2 Nx=1
+xaux_q4 out_p baq_n col_qn vss npn13G2 Nx=1
+
+* CMU NEUTRALISATION
+* 15 fF: pair base-collector capacitance at the bias point, trimmed for least I feedthrough at code 0
+xneut_ip ip col_in cap_cmim w=3.1u l=3.1u
+xneut_in in col_ip cap_cmim w=3.1u l=3.1u
+xneut_qp qp col_qn cap_cmim w=3.1u l=3.1u
+xneut_qn qn col_qp cap_cmim w=3.1u l=3.1u
+
+* WIRE ESTIMATES
+xwire_col_ip col_ip vss cparasitic c=3f
+xwire_col_in col_in vss cparasitic c=3f
+xwire_col_qp col_qp vss cparasitic c=3f
+xwire_col_qn col_qn vss cparasitic c=3f
+xwire_tail_i tail_i vss cparasitic c=2f
+xwire_tail_q tail_q vss cparasitic c=2f
+xwire_out_p out_p vss cparasitic c=6f
+xwire_out_n out_n vss cparasitic c=6f
+
+.ends vm_core

@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Turn a signoff run's spec/values.csv into the README's results table."""
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+START = "<!-- results start -->"
+END = "<!-- results end -->"
+
+
+def read_values(path, lower_is_worse=()):
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"{path}: missing; run signoff first")
+    table = {}
+    units = {}
+    kinds = {}
+    with open(path) as handle:
+        for row in csv.DictReader(handle):
+            where = row["where"].split("/")[0]
+            value = float(row["value"])
+            key = (row["row"], where)
+            # mismatch samples: keep the worst figure of the corner
+            pick = min if row["row"] in lower_is_worse else max
+            table[key] = pick(table.get(key, value), value)
+            units[row["row"]] = row["unit"]
+            kinds[row["row"]] = row["netlist"]
+    return table, units, kinds
+
+
+def markdown(table, units, kinds, limits, label):
+    rows = sorted({name for name, _ in table}, key=lambda name: list(limits).index(name)
+                  if name in limits else len(limits))
+    lines = [f"| Row | Limit | {' | '.join(CORNERS)} | Unit | Netlist |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for name in rows:
+        cells = [f"{table[(name, corner)]:.4g}" if (name, corner) in table else "" for corner in CORNERS]
+        lines.append(f"| {name} | {limits.get(name, '')} | {' | '.join(cells)} | {units[name]} | {kinds[name]} |")
+    lines.append("")
+    lines.append(f"Figures from {label}.")
+    return "\n".join(lines)
+
+
+def read_limits(path):
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    limits = {}
+    lower_is_worse = set()
+    for spec in data.get("spec", []):
+        if "min" in spec:
+            lower_is_worse.add(spec["name"])
+        bound = []
+        if "min" in spec:
+            bound.append(f">= {spec['min']:g}")
+        if "max" in spec:
+            bound.append(f"<= {spec['max']:g}")
+        limits[spec["name"]] = " ".join(bound) + (" (stretch)" if spec.get("stretch") else "")
+    return limits, lower_is_worse
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", type=Path)
+    parser.add_argument("--label", required=True, help="the run that made the figures")
+    parser.add_argument("--update", type=Path, help="replace the marked block of this file")
+    args = parser.parse_args()
+    root = Path(__file__).resolve().parent.parent
+    limits, lower = read_limits(root / "signoff" / "phaser.limits.toml")
+    own_limits, own_lower = read_limits(root / "signoff" / "phaser.toml")
+    limits.update(own_limits)
+    text = markdown(*read_values(args.values, lower | own_lower), limits, args.label)
+    if args.update:
+        document = args.update.read_text()
+        if START not in document or END not in document:
+            raise SystemExit(f"{args.update}: no results markers")
+        head, rest = document.split(START, 1)
+        _, tail = rest.split(END, 1)
+        args.update.write_text(f"{head}{START}\n{text}\n{END}{tail}")
+    else:
+        print(text)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
