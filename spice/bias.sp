@@ -1,10 +1,24 @@
 .subckt bias en vdd vss iref vb vqh vql vg pd
 
 * ENABLE LOGIC
-xen_inv_n enable_b en vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xen_inv_p enable_b en vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xen_inv_n enable_b en vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the clamps
+xen_inv_p enable_b en vdd vdd sg13_hv_pmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpd_inv_n pd en vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpd_inv_p pd en vdd vdd sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* KICK PULSE
+* For about 1 ns after en rises, pgate and the sense gate are pulled past their final levels.
+* Both are diode nodes, so their diodes pull them back within a fraction of a nanosecond.
+xkick_res enable_b kick_rc vss rppd w=0.5u l=9.7u ; 5 kohm
+xkick_cap kick_rc vss cap_cmim w=8.1u l=8.1u ; 100 fF
+xkick_late_n kick_late kick_rc vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xkick_late_p kick_late kick_rc vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xkick_na kick enable_b vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xkick_nb kick kick_late vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xkick_pa kick_mid enable_b vdd vdd sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xkick_pb kick kick_late kick_mid vdd sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xkick_pgate pgate kick vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, a stronger one overshoots the stack
+xkick_vg_in vg_in kick vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; from its parked level at vdd
 
 * iref is held back about 4 ns after en rises and cut as soon as en falls
 xrelease_res enable_b release_rc vss rppd w=0.5u l=29u ; 15 kohm
@@ -67,9 +81,14 @@ xvg_level vg_in vg_in vg_rep vdd sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p
 
 * No NMOS follower fits under vdd here, so vg is a flipped voltage follower: the sense PMOS
 * runs at the level PMOS's density and the pass PMOS closes the loop through loop_gate.
-* This is a feedback loop; the block bench shows its start-up and a 60 fC load kick.
-xvg_sense loop_gate vg_in vg vdd sg13_hv_pmos w=8u l=0.6u ng=2 as=1.9p ad=1.9p ps=15.1u pd=15.1u ; 40 uA
-xvg_pass vg loop_gate vdd vdd sg13_hv_pmos w=20u l=0.6u ng=4 as=4.75p ad=4.75p ps=31.9u pd=31.9u
+* The mirror diode on loop_gate cuts the loop gain to two and puts the dominant pole at vg,
+* which damps a gate-charge kick (110 deg of phase margin or more at every corner). Without it the loop
+* had 34 deg and rang for 6 ns. The diode is switched out during the start window, so vg
+* charges through the whole pass device rather than twice the sink current.
+xvg_sense loop_gate vg_in vg vdd sg13_hv_pmos w=5.4u l=0.6u ng=2 as=1.28p ad=1.28p ps=10.2u pd=10.2u ; 27 uA, two thirds of the sink
+xvg_pass vg loop_gate vdd vdd sg13_hv_pmos w=16u l=0.6u ng=4 as=3.8p ad=3.8p ps=25.5u pd=25.5u ; 27 uA, twice the diode
+xvg_mirror loop_drain loop_gate vdd vdd sg13_hv_pmos w=8u l=0.6u ng=2 as=1.9p ad=1.9p ps=15.1u pd=15.1u ; 13 uA, loop gain of two
+xvg_mirror_switch loop_gate start_window loop_drain vdd sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drain side, no mirror error
 
 * Until iref is released the sense gate is pulled a little below its final level, so vg
 * comes up from below. Without it vg_in falls from its parked level at 10 uA and vg

@@ -17,8 +17,9 @@ vd3 d3 0 0
 vd2 d2 0 0
 vd1 d1 0 0
 
-* stand-in loads: ppf bias and decoupling, quad bases, pol_drive, gain-stage gates
-cload_vb vb 0 2p
+* stand-in loads: ppf bias and decoupling (1 pF MIM and the pair bases), quad bases,
+* pol_drive, gain-stage gates
+cload_vb vb 0 1.1p
 cload_vqh vqh 0 1p
 cload_vql vql 0 0.5p
 cload_vg vg 0 0.6p
