@@ -19,7 +19,7 @@ check: test signoff
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup saves
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 
 # Typical sweep of all 64 x 8 states and the phase bench, then their table

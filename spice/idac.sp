@@ -22,11 +22,12 @@ xcasc_load vcasc vss vss rppd w=0.5u l=134u ; 140 kohm, 8 uA at 1.1 V
 
 * GATE PRECHARGE
 * For 2 ns after en rises the helper follower lifts the gate line to the Vgs of a sink at
-* about a twelfth of its density, before iref arrives. It and the vcasc start current are
-* unreferenced, so both are switched off after that window.
-xhelp_source help_top window_b vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; tens of uA, unreferenced
+* about a fifth of its density, before iref arrives. It and the vcasc start current are
+* unreferenced, so both are switched off after that window. A higher level makes the tails
+* overshoot at ss_cold.
+xhelp_source help_top window_b vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tens of uA, unreferenced
 xhelp_rep help_top help_top help_mid vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xhelp_level help_mid help_mid vss vss sg13_hv_nmos w=64u l=0.6u ng=16 as=12.9p ad=12.9p ps=74.5u pd=74.5u ; about a twelfth of the sink density
+xhelp_level help_mid help_mid vss vss sg13_hv_nmos w=56u l=0.6u ng=14 as=11.3p ad=11.3p ps=65.2u pd=65.2u ; about a fifth of the sink density at tt
 xhelp vdd help_top iref vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.8 pF of gate line
 
 * ENABLE AND OFF DELAY
