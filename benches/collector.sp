@@ -4,6 +4,10 @@ Phaser collector bench: quad current of each vm_core collector node over IDAC co
 .include ../spice/phaser.sp
 .include fixture.inc
 
+* Newton from scratch never converges on the whole circuit, so each operating point
+* goes straight to gmin stepping; that saves about a third of its time.
+.option noopiter
+
 .control
 set num_threads=1
 let high = @vvddd[dc]

@@ -5,6 +5,10 @@ Phaser mismatch bench: 64 phase states at maximum gain, 28 GHz, one mismatch sam
 .include fixture.inc
 .include state_table.inc
 
+* Newton from scratch never converges on the whole circuit, so each operating point
+* goes straight to gmin stepping; that saves about a third of its time.
+.option noopiter
+
 .control
 set num_threads=1
 set wr_singlescale

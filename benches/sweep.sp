@@ -5,6 +5,10 @@ Phaser sweep bench: all 64 x 8 states, 25 to 31 GHz in 1 GHz steps
 .include fixture.inc
 .include state_table.inc
 
+* Newton from scratch never converges on the whole circuit, so each operating point
+* goes straight to gmin stepping; that saves about a third of its time.
+.option noopiter
+
 .control
 set num_threads=1
 set wr_singlescale
