@@ -74,7 +74,7 @@ def test_binary_raw_truncated_fails(tmp_path):
 
 def test_ascii_raw_truncated_fails():
     with pytest.raises(BenchDataError, match="garbled"):
-        read_raw(CASES / "truncated.raw")
+        read_raw(CASES / "truncated_raw.txt")
 
 
 def test_raw_missing_fails(tmp_path):
