@@ -91,3 +91,19 @@ from the schematic.
      - minor
      - Its start-up and its recovery from a gate-charge kick are shown at every corner.
      - ``vg_loop_startup`` and ``vg_loop_stability`` rows on ``bias_blk``.
+
+Review runs
+-----------
+
+The runs that cover the serious cases gave, in the CI run of commit 28e1223 (schematic):
+
+- Quad current of each collector node over codes 0 to 127: within 0.42% at tt, 0.40% at
+  ss_cold and 0.48% at ff_hot (``collector``).
+- Lowest collector-emitter voltage of a conducting pair or quad HBT over the codes:
+  0.56 V at tt, 0.52 V at ss_cold, 0.61 V at ff_hot (``collector``); lowest of any HBT
+  enabled: 0.59, 0.56 and 0.63 V (``enable``).
+- Worst IDAC sink saturation margin: 0.072 V at tt, 0.075 V at ss_cold, 0.065 V at
+  ff_hot (``idac_blk``).
+- Settle time: 15.1 ns at tt, 15.9 ns at ss_cold, 10.7 ns at ff_hot (``enable``).
+- rms phase error of the 64 states over 25 to 31 GHz: 0.67 deg at tt, 1.12 deg at
+  ss_cold, 1.64 deg at ff_hot (``phase``).

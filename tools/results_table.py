@@ -21,7 +21,7 @@ def read_values(path, lower_is_worse=()):
     kinds = {}
     with open(path) as handle:
         for row in csv.DictReader(handle):
-            where = row["where"].split("/")[0]
+            where = row["where"].split()[0]
             value = float(row["value"])
             key = (row["row"], where)
             # mismatch samples: keep the worst figure of the corner
