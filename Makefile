@@ -26,8 +26,8 @@ signoff: setup saves
 sweep: setup
 	signoff sim $(CONFIG) sweep --corner tt
 	signoff sim $(CONFIG) phase --corner tt
-	$(PYTHON) tools/results_table.py build/signoff/phaser.sim.phase/spec/values.csv \
-	  --label "signoff sim, phase bench at tt"
+	$(PYTHON) tools/results_table.py build/signoff/phaser.sim.sweep/spec/values.csv \
+	  build/signoff/phaser.sim.phase/spec/values.csv --label "signoff sim of the sweep and phase benches at tt"
 
 # Design-time generators; their outputs are committed
 paths: setup

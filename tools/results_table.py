@@ -12,23 +12,25 @@ START = "<!-- results start -->"
 END = "<!-- results end -->"
 
 
-def read_values(path, lower_is_worse=()):
-    path = Path(path)
-    if not path.is_file():
-        raise SystemExit(f"{path}: missing; run signoff first")
+def read_values(paths, lower_is_worse=()):
     table = {}
     units = {}
     kinds = {}
-    with open(path) as handle:
-        for row in csv.DictReader(handle):
-            where = row["where"].split()[0]
-            value = float(row["value"])
-            key = (row["row"], where)
-            # mismatch samples: keep the worst figure of the corner
-            pick = min if row["row"] in lower_is_worse else max
-            table[key] = pick(table.get(key, value), value)
-            units[row["row"]] = row["unit"]
-            kinds[row["row"]] = row["netlist"]
+    rows = []
+    for path in map(Path, paths):
+        if not path.is_file():
+            raise SystemExit(f"{path}: missing; run signoff first")
+        with open(path) as handle:
+            rows += list(csv.DictReader(handle))
+    for row in rows:
+        where = row["where"].split()[0]
+        value = float(row["value"])
+        key = (row["row"], where)
+        # mismatch samples: keep the worst figure of the corner
+        pick = min if row["row"] in lower_is_worse else max
+        table[key] = pick(table.get(key, value), value)
+        units[row["row"]] = row["unit"]
+        kinds[row["row"]] = row["netlist"]
     return table, units, kinds
 
 
@@ -64,7 +66,7 @@ def read_limits(path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("values", type=Path)
+    parser.add_argument("values", type=Path, nargs="+", help="spec/values.csv of one or more runs")
     parser.add_argument("--label", required=True, help="the run that made the figures")
     parser.add_argument("--update", type=Path, help="replace the marked block of this file")
     args = parser.parse_args()
