@@ -83,7 +83,7 @@ xvg_level vg_in vg_in vg_rep vdd sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p
 * runs at the level PMOS's density and the pass PMOS closes the loop through loop_gate.
 * The mirror diode on loop_gate cuts the loop gain to two and puts the dominant pole at vg,
 * which damps a gate-charge kick (110 deg of phase margin or more at every corner). Without it the loop
-* had 34 deg and rang for 6 ns. The diode is switched out during the start window, so vg
+* had 33 deg and rang for 6 ns. The diode is switched out during the start window, so vg
 * charges through the whole pass device rather than twice the sink current.
 xvg_sense loop_gate vg_in vg vdd sg13_hv_pmos w=5.4u l=0.6u ng=2 as=1.28p ad=1.28p ps=10.2u pd=10.2u ; 27 uA, two thirds of the sink
 xvg_pass vg loop_gate vdd vdd sg13_hv_pmos w=16u l=0.6u ng=4 as=3.8p ad=3.8p ps=25.5u pd=25.5u ; 27 uA, twice the diode

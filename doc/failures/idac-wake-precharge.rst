@@ -16,6 +16,7 @@ about 0.07 V from the edge of saturation, so the tail current moves about 2% per
 
 **Fix.** The precharge current was doubled and its level raised to about a fifth of
 the sink density only. The tail current now settles in 12 to 19 ns over the corners
-(17.1 ns at tt, from 21.4 ns) with 2.7 to 9.3% overshoot. A cascode rail driven
+(17.1 ns at tt, from 21.4 ns, on the bias block bench; ss_cold and ff_hot on a copy of
+that bench with more signals saved, run while designing) with 2.7 to 9.3% overshoot. A cascode rail driven
 independently of the gate line during wake-up, or a boosted iref for a few ns from
 the bias cell, is the next step and is not built yet.
