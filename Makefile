@@ -6,7 +6,7 @@ SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup check test signoff sweep table paths saves clean
+.PHONY: setup check test signoff sweep table paths saves crossings clean
 
 $(VENV)/.installed: requirements.txt tools/setup.sh
 	tools/setup.sh
@@ -19,7 +19,7 @@ check: test signoff
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup saves
+signoff: setup saves layout
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 
 # Typical sweep of all 64 x 8 states and the phase bench, then their table
@@ -38,6 +38,16 @@ table: setup
 
 saves: setup
 	$(PYTHON) tools/make_saves.py
+
+# Block benches at the crossings of the supply, temperature and process ranges, outside CI
+crossings: setup
+	$(PYTHON) tools/crossings.py
+	signoff run build/crossings.toml 2>&1 | tee build/crossings.log
+
+# Drawn vector-modulator core, written to build/gds
+.PHONY: layout
+layout:
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vm_core.py
 
 clean:
 	rm -rf build

@@ -2,12 +2,20 @@ Phaser mismatch bench: 64 phase states at maximum gain, 28 GHz, one mismatch sam
 .param tone=0 en_delay=1
 .include ../spice/xfmr.sp
 .include ../spice/phaser.sp
+.include ../spice/ppf.sp
+.include ../spice/vm_core.sp
+.include ../spice/idac.sp
+.include ../spice/pol_drive.sp
+.include ../spice/gain_stage.sp
+.include ../spice/bias.sp
+.include ../spice/level_shifter.sp
 .include fixture.inc
 .include state_table.inc
 
 * Newton from scratch never converges on the whole circuit, so each operating point
-* goes straight to gmin stepping; that saves about a third of its time.
-.option noopiter
+* goes straight to gmin stepping; that saves about a third of its time. KLU and the
+* 1e12 ohm shunts take about a fifth off again with the same figures.
+.option noopiter klu rshunt=1e12
 
 .control
 set num_threads=1

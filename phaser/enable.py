@@ -61,10 +61,13 @@ def settle_time(ends, phasors, reference, edge, gain_tolerance_db=0.5, phase_tol
 
 
 def window_mean(time, values, start, stop):
-    """Time average of a waveform between start and stop."""
+    """Time average of a waveform between start and stop, trapezoidal on the simulator's points."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if start < time[0] or stop > time[-1] or stop <= start:
         raise ValueError("averaging window outside the waveform")
-    grid = np.linspace(start, stop, 2001)
-    return float(np.mean(np.interp(grid, time, values)))
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    samples = np.concatenate([[np.interp(start, time, values)], values[inside],
+                              [np.interp(stop, time, values)]])
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)) / (stop - start))

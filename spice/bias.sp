@@ -42,7 +42,7 @@ xmaster_res pgate master_low vss rppd w=0.5u l=110u ; 57 kohm
 xmaster_switch master_low en vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmaster_park pgate en vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-xiref_out iref_high pgate vdd vdd sg13_hv_pmos w=12.6u l=0.6u ng=2 as=3.59p ad=3.59p ps=20u pd=20u ; 63 uA
+xiref_out iref_high pgate vdd vdd sg13_hv_pmos w=15.1u l=0.6u ng=2 as=4.3p ad=4.3p ps=24u pd=24u ; 76 uA, 0.6 mA a collector node
 xiref_switch iref release_b iref_high vdd sg13_hv_pmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xstack_out stack_top pgate vdd vdd sg13_hv_pmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; 40 uA
 xvg_out vg_rep pgate vdd vdd sg13_hv_pmos w=6u l=0.6u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u ; 30 uA
@@ -59,8 +59,8 @@ xsink_level vg_in ngate vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p 
 * BASE RAILS
 * One stack gives vb = 0.45 V + VBE and vqh = vb + 0.70 V through isolated NMOS followers
 * (bulk to source) whose Vgs the stack replicates at the same 5 uA/um.
-* The HBT runs at 40 uA instead of 62.5 uA, so the bottom resistor takes 0.46 V to make up
-* the missing VT ln(1.6).
+* The HBT runs at 40 uA, about half a quad unit's 75 uA, so the tail sits about
+* VT ln(1.9) below the bottom resistor's 0.46 V.
 xstack_res_high stack_top stack_mid vss rppd w=0.5u l=36.3u ; 18.9 kohm, 0.70 V with the followers' load
 xstack_follow_rep stack_mid stack_mid vb_rep vb_rep sg13_hv_nmos w=8u l=0.6u ng=2 as=1.9p ad=1.9p ps=15.1u pd=15.1u
 xstack_hbt vb_rep vb_rep stack_low vss npn13G2 Nx=1

@@ -1,7 +1,7 @@
 .subckt idac tail_i tail_q col_ip col_in col_qp col_qn iref en d6 d5 d4 d3 d2 d1 d0 vdd vss
 
 * REFERENCE
-* Unit sink is 1 um at L 0.6 um for 3.94 uA (half an LSB). The diode sits behind its own
+* Unit sink is 1 um at L 0.6 um for 4.7 uA (half an LSB, 1.2 mA full scale). The diode sits behind its own
 * cascode so that it runs at the same drain voltage as every DAC sink.
 xref_casc iref vcasc ref_low vss sg13_hv_nmos w=16u l=0.6u ng=16 as=3.23p ad=3.23p ps=23.5u pd=23.5u ; 16 units, iref
 xref ref_low iref vss vss sg13_hv_nmos w=16u l=0.6u ng=16 as=3.23p ad=3.23p ps=23.5u pd=23.5u
@@ -18,7 +18,7 @@ xcasc_follow_rep casc_top casc_top casc_rep vss sg13_hv_nmos w=2u l=0.6u ng=1 as
 xcasc_level casc_rep casc_rep vss vss sg13_hv_nmos w=0.42u l=0.6u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u ; sets the sink drains near 0.26 V
 xcasc_follow vdd casc_top vcasc vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; drives 0.7 pF of switch and cascode gates
 * A sink mirrored from the gate line would latch this rail low with the gate line high.
-xcasc_load vcasc vss vss rppd w=0.5u l=134u ; 140 kohm, 8 uA at 1.1 V
+xcasc_load vcasc vss vss rppd w=0.5u l=134u ; about 68 kohm, about 17 uA at 1.13 V
 
 * GATE PRECHARGE
 * For 2 ns after en rises the helper follower lifts the gate line to the Vgs of a sink at

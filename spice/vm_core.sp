@@ -2,16 +2,16 @@
 
 * Each quad device is drawn as separate single-emitter units, so each unit draws its
 * own emitter-area deviation and the 7:1 split averages over seven. The pairs stay one
-* 8-emitter device a side: their area sets only offset, and one device keeps the
-* collector-substrate network off col_* once instead of eight times.
+* 4-emitter device a side: their area sets only offset, and one small device keeps
+* col_* light (one collector-substrate network and half the collector area of eight).
 
 * I TRANSCONDUCTOR
-* 0.5 mA full scale a side, 62.5 uA an emitter
-xpair_ip col_ip ip tail_i vss npn13G2 Nx=8
-xpair_in col_in in tail_i vss npn13G2 Nx=8
+* 0.6 mA full scale a side, 150 uA an emitter
+xpair_ip col_ip ip tail_i vss npn13G2 Nx=4
+xpair_in col_in in tail_i vss npn13G2 Nx=4
 
 * I MAIN QUAD
-* 7 units a device: 0.4375 mA of the 0.5 mA node
+* 7 units a device: 0.525 mA of the 0.6 mA node
 xmain_i1_unit1 out_p bmi_p col_ip vss npn13G2 Nx=1
 xmain_i1_unit2 out_p bmi_p col_ip vss npn13G2 Nx=1
 xmain_i1_unit3 out_p bmi_p col_ip vss npn13G2 Nx=1
@@ -42,15 +42,15 @@ xmain_i4_unit6 out_p bmi_n col_in vss npn13G2 Nx=1
 xmain_i4_unit7 out_p bmi_n col_in vss npn13G2 Nx=1
 
 * I AUXILIARY QUAD
-* 1 unit: 62.5 uA
+* 1 unit: 75 uA
 xaux_i1 out_p bai_p col_ip vss npn13G2 Nx=1
 xaux_i2 out_n bai_n col_ip vss npn13G2 Nx=1
 xaux_i3 out_n bai_p col_in vss npn13G2 Nx=1
 xaux_i4 out_p bai_n col_in vss npn13G2 Nx=1
 
 * Q TRANSCONDUCTOR
-xpair_qp col_qp qp tail_q vss npn13G2 Nx=8
-xpair_qn col_qn qn tail_q vss npn13G2 Nx=8
+xpair_qp col_qp qp tail_q vss npn13G2 Nx=4
+xpair_qn col_qn qn tail_q vss npn13G2 Nx=4
 
 * Q MAIN QUAD
 xmain_q1_unit1 out_p bmq_p col_qp vss npn13G2 Nx=1
@@ -89,20 +89,10 @@ xaux_q3 out_n baq_p col_qn vss npn13G2 Nx=1
 xaux_q4 out_p baq_n col_qn vss npn13G2 Nx=1
 
 * CMU NEUTRALISATION
-* 15 fF: pair base-collector capacitance at the bias point, trimmed for least I feedthrough at code 0
-xneut_ip ip col_in cap_cmim w=3.1u l=3.1u
-xneut_in in col_ip cap_cmim w=3.1u l=3.1u
-xneut_qp qp col_qn cap_cmim w=3.1u l=3.1u
-xneut_qn qn col_qp cap_cmim w=3.1u l=3.1u
-
-* WIRE ESTIMATES
-xwire_col_ip col_ip vss cparasitic c=3f
-xwire_col_in col_in vss cparasitic c=3f
-xwire_col_qp col_qp vss cparasitic c=3f
-xwire_col_qn col_qn vss cparasitic c=3f
-xwire_tail_i tail_i vss cparasitic c=2f
-xwire_tail_q tail_q vss cparasitic c=2f
-xwire_out_p out_p vss cparasitic c=6f
-xwire_out_n out_n vss cparasitic c=6f
+* 7.6 fF: the pair's base-collector capacitance at the bias point
+xneut_ip ip col_in cap_cmim w=2.2u l=2.2u
+xneut_in in col_ip cap_cmim w=2.2u l=2.2u
+xneut_qp qp col_qn cap_cmim w=2.2u l=2.2u
+xneut_qn qn col_qp cap_cmim w=2.2u l=2.2u
 
 .ends vm_core

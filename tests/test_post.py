@@ -106,3 +106,35 @@ def test_device_voltages_missing_node_fails(tmp_path):
     data = {"time": np.zeros(2), "v(a)": np.zeros(2), "v(b)": np.zeros(2)}
     with pytest.raises(post.BenchDataError, match="not saved"):
         post.device_voltages(tmp_path, data)
+
+
+def varying_band(freqs, worst_index, worst_error, other_error, gain_ripple_db):
+    """Phase error and gain ripple that change over the band, largest at one point."""
+    rows = []
+    for index in range(freqs.size):
+        error = worst_error if index == worst_index else other_error * (1 + index / 20)
+        ripple = gain_ripple_db if index == worst_index else 0.5 * gain_ripple_db
+        gains = ripple * np.where(STATES % 2 == 0, 1.0, -1.0)
+        phases = np.radians(5.625 * STATES + np.where(STATES > 0, error, 0.0))
+        rows.append(0.1 * 10 ** (gains / 20) * np.exp(1j * phases))
+    return np.array(rows)
+
+
+@pytest.mark.parametrize("worst_index", [2, 10])
+def test_phase_figures_worst_over_the_band(tmp_path, worst_index):
+    freqs = np.linspace(25e9, 31e9, 13)
+    write_table(tmp_path / "phase.dat", freqs, varying_band(freqs, worst_index, 2.5, 1.0, 0.4))
+    figures = post.phase_figures(tmp_path)
+    assert figures["rms_phase_error_deg"] == pytest.approx(2.5 * np.sqrt(63 / 64))
+    assert figures["rms_gain_error_db"] == pytest.approx(0.4)
+    assert figures["monotonic_steps"] == 64
+
+
+@pytest.mark.parametrize("worst_index", [1, 5])
+def test_sweep_worst_over_the_band(tmp_path, worst_index):
+    freqs = np.linspace(25e9, 31e9, 7)
+    blocks = [varying_band(freqs, worst_index, 2.0 if gain == 6 else 0.5, 0.3, 0.2) for gain in range(8)]
+    write_table(tmp_path / "sweep.dat", freqs, np.concatenate(blocks, axis=1))
+    figures = post.sweep_figures(tmp_path)
+    assert figures["rms_phase_error_deg"] == pytest.approx(2.0 * np.sqrt(63 / 64))
+    assert figures["rms_gain_error_db"] == pytest.approx(0.2)

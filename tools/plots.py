@@ -24,7 +24,7 @@ def phase_plot(folder, output, label):
     gains = metrics.transducer_gain_db(response)
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4))
     for index in range(0, freq.size, 3):
-        left.plot(np.arange(64), errors[index], label=f"{freq[index] / 1e9:.0f} GHz")
+        left.plot(np.arange(64), errors[index], label=f"{freq[index] / 1e9:g} GHz")
         right.plot(np.arange(64), gains[index])
     left.set_xlabel("phase state")
     left.set_ylabel("phase error (deg)")
@@ -39,8 +39,8 @@ def phase_plot(folder, output, label):
 
 
 def enable_plot(folder, output, label):
-    reference = read_raw(folder / "enable_reference.raw")
-    main = read_raw(folder / "enable.raw")
+    reference = read_raw(folder / "reference_1")
+    main = read_raw(folder / "wake_1")
     time = main["time"]
     rise, fall = post._edges(time, main["v(en_drive)"])
     ref_time = reference["time"]
@@ -64,7 +64,7 @@ def enable_plot(folder, output, label):
         axis.grid(alpha=0.3)
     top.axhspan(-0.5, 0.5, color="green", alpha=0.1)
     bottom.axhspan(-3, 3, color="green", alpha=0.1)
-    figure.suptitle(f"wake-up and power-down at 28 GHz, {label}", fontsize=9)
+    figure.suptitle(f"wake-up and power-down at 28 GHz, phase state 16 (lowest code), {label}", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

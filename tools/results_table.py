@@ -7,6 +7,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 START = "<!-- results start -->"
 END = "<!-- results end -->"
@@ -14,6 +16,7 @@ END = "<!-- results end -->"
 
 def read_values(paths, lower_is_worse=()):
     table = {}
+    samples = {}
     units = {}
     kinds = {}
     rows = []
@@ -29,12 +32,26 @@ def read_values(paths, lower_is_worse=()):
         # mismatch samples: keep the worst figure of the corner
         pick = min if row["row"] in lower_is_worse else max
         table[key] = pick(table.get(key, value), value)
+        samples.setdefault(key, []).append(value)
         units[row["row"]] = row["unit"]
         kinds[row["row"]] = row["netlist"]
-    return table, units, kinds
+    return table, samples, units, kinds
 
 
-def markdown(table, units, kinds, limits, label):
+def statistics(samples, units):
+    """Worst, mean and standard deviation of every row run over mismatch samples."""
+    lines = []
+    for (name, corner), values in sorted(samples.items()):
+        if len(values) < 2:
+            continue
+        values = np.array(values)
+        lines.append(f"{name} at {corner} over {values.size} samples: worst {values.max():.4g}, "
+                     f"mean {values.mean():.4g}, standard deviation {values.std(ddof=1):.4g} "
+                     f"{units[name]}.")
+    return lines
+
+
+def markdown(table, samples, units, kinds, limits, label):
     rows = sorted({name for name, _ in table}, key=lambda name: list(limits).index(name)
                   if name in limits else len(limits))
     lines = [f"| Row | Limit | {' | '.join(CORNERS)} | Unit | Netlist |",
@@ -43,6 +60,7 @@ def markdown(table, units, kinds, limits, label):
         cells = [f"{table[(name, corner)]:.4g}" if (name, corner) in table else "" for corner in CORNERS]
         lines.append(f"| {name} | {limits.get(name, '')} | {' | '.join(cells)} | {units[name]} | {kinds[name]} |")
     lines.append("")
+    lines += statistics(samples, units)
     lines.append(f"Figures from {label}.")
     return "\n".join(lines)
 

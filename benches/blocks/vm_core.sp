@@ -1,4 +1,6 @@
-vm_core block bench: polyphase filter and vector modulator with ideal bias and DACs
+vm_core block bench: polyphase filter and vector modulator among the real bias, IDAC, polarity drivers and gain stage
+
+.include ../../spice/xfmr.sp
 
 * RF SOURCE
 * 100 ohm differential, 1 V differential tone
@@ -7,116 +9,157 @@ vrf_n source_n 0 dc 0 ac 0.5 180
 rsource_p source_p rfin_p 50
 rsource_n source_n rfin_n 50
 
-* BIAS RAILS
-* vb is one replica VBE at 62.5 uA a unit above a 0.45 V tail
-vtail_ref tail_ref 0 dc 0.45
-ireplica 0 replica dc 62.5u
-xreplica replica replica tail_ref 0 npn13G2 Nx=1
-evb vb 0 replica 0 1
-bvqh vqh 0 v=v(vb)+0.70
-bvql vql 0 v=v(vb)-0.03
+* SUPPLIES
+vsupply vdd 0 {vdd}
+vlogic vddd 0 {vddd}
 
-* QUAD BASES
-* 1 selects vqh on the _p base; the _n base takes the other rail
-vsel_mi sel_mi 0 dc 1
-vsel_ai sel_ai 0 dc 1
-vsel_mq sel_mq 0 dc 1
-vsel_aq sel_aq 0 dc 1
-bbmi_p bmi_p 0 v=v(vql)+v(sel_mi)*(v(vqh)-v(vql))
-bbmi_n bmi_n 0 v=v(vqh)-v(sel_mi)*(v(vqh)-v(vql))
-bbai_p bai_p 0 v=v(vql)+v(sel_ai)*(v(vqh)-v(vql))
-bbai_n bai_n 0 v=v(vqh)-v(sel_ai)*(v(vqh)-v(vql))
-bbmq_p bmq_p 0 v=v(vql)+v(sel_mq)*(v(vqh)-v(vql))
-bbmq_n bmq_n 0 v=v(vqh)-v(sel_mq)*(v(vqh)-v(vql))
-bbaq_p baq_p 0 v=v(vql)+v(sel_aq)*(v(vqh)-v(vql))
-bbaq_n baq_n 0 v=v(vqh)-v(sel_aq)*(v(vqh)-v(vql))
+* CONTROL LINES
+* 1.2 V logic through 1 kohm into the level shifters, as in the whole phaser
+vhigh high 0 {vddd}
+ren high en 1k
+vmi mi_drive 0 dc {vddd}
+vmq mq_drive 0 dc {vddd}
+vai ai_drive 0 dc {vddd}
+vaq aq_drive 0 dc {vddd}
+rmi mi_drive mi 1k
+rmq mq_drive mq 1k
+rai ai_drive ai 1k
+raq aq_drive aq 1k
+vd6 d6_drive 0 dc 0
+vd5 d5_drive 0 dc 0
+vd4 d4_drive 0 dc 0
+vd3 d3_drive 0 dc 0
+vd2 d2_drive 0 dc 0
+vd1 d1_drive 0 dc 0
+vd0 d0_drive 0 dc 0
+rd6 d6_drive idac6 1k
+rd5 d5_drive idac5 1k
+rd4 d4_drive idac4 1k
+rd3 d3_drive idac3 1k
+rd2 d2_drive idac2 1k
+rd1 d1_drive idac1 1k
+rd0 d0_drive idac0 1k
+rg gsw 0 1k
+xls_en en en_h en_hb vddd vdd 0 level_shifter
+xls_d6 idac6 d6 d6_b vddd vdd 0 level_shifter
+xls_d5 idac5 d5 d5_b vddd vdd 0 level_shifter
+xls_d4 idac4 d4 d4_b vddd vdd 0 level_shifter
+xls_d3 idac3 d3 d3_b vddd vdd 0 level_shifter
+xls_d2 idac2 d2 d2_b vddd vdd 0 level_shifter
+xls_d1 idac1 d1 d1_b vddd vdd 0 level_shifter
+xls_d0 idac0 d0 d0_b vddd vdd 0 level_shifter
+xls_mi mi mi_h mi_hb vddd vdd 0 level_shifter
+xls_mq mq mq_h mq_hb vddd vdd 0 level_shifter
+xls_ai ai ai_h ai_hb vddd vdd 0 level_shifter
+xls_aq aq aq_h aq_hb vddd vdd 0 level_shifter
+xls_g gsw g g_b vddd vdd 0 level_shifter
 
-* DAC STAND-INS
-* tail n/127 mA, complement (127-n)/127 x 0.5 mA on each I node and n/127 x 0.5 mA on each Q node
-vcode code 0 dc 127
-btail_i tail_i 0 i=v(code)/127*1m
-btail_q tail_q 0 i=(127-v(code))/127*1m
-bcol_ip col_ip 0 i=(127-v(code))/127*0.5m
-bcol_in col_in 0 i=(127-v(code))/127*0.5m
-bcol_qp col_qp 0 i=v(code)/127*0.5m
-bcol_qn col_qn 0 i=v(code)/127*0.5m
+* NEIGHBOURS
+* The real bias, IDAC and polarity drivers feed the core, and the interstage
+* transformer into the gain stage loads it, as in the whole phaser.
+xbias en_h vdd 0 iref vb vqh vql vg pd bias
+xidac tail_i tail_q dac_ip dac_in dac_qp dac_qn iref en_h d6 d5 d4 d3 d2 d1 d0 vdd 0 idac
+* ammeters between the complement DAC and the collector nodes
+vsense_ip col_ip dac_ip dc 0
+vsense_in col_in dac_in dc 0
+vsense_qp col_qp dac_qp dc 0
+vsense_qn col_qn dac_qn dc 0
+xpol mi_h mq_h ai_h aq_h vqh vql bmi_p bmi_n bai_p bai_n bmq_p bmq_n baq_p baq_n vdd 0 pol_drive
+xinter out_p out_n ct gs_p gs_n ct xfmr lp=505p ls=88p k=0.76
+xgain gs_p gs_n ct vg pd g g g g g g g go_p go_n vdd 0 gain_stage
+xout go_p go_n vdd rfout 0 out_ct xfmr lp=626p ls=90p k=0.74
+rload rfout 0 50
 iprobe col_ip 0 dc 0 ac 0
-
-* OUTPUT LOAD
-* stands in for the interstage transformer and gain stage sources
-rload_p out_p hold_p 25
-rload_n out_n hold_n 25
-vhold_p hold_p 0 dc 1.85
-vhold_n hold_n 0 dc 1.85
-
-* Without a start near the rails the first iteration is singular and the
-* operating point falls back to gmin stepping.
-.nodeset v(replica)=1.2 v(vb)=1.2 v(tail_i)=0.45 v(tail_q)=0.45 v(col_ip)=1.15 v(col_in)=1.15 v(col_qp)=1.15 v(col_qn)=1.15
 
 xppf rfin_p rfin_n vb ip in qp qn 0 ppf
 xcore ip in qp qn tail_i tail_q col_ip col_in col_qp col_qn bmi_p bmi_n bai_p bai_n bmq_p bmq_n baq_p baq_n out_p out_n 0 vm_core
 
 .control
 set num_threads=1
+let high = @vlogic[dc]
 define min2(a, b) (a + b - abs(a - b))/2
 define max2(a, b) (a + b + abs(a - b))/2
-save v(out_p) v(out_n) v(ip) v(in) v(qp) v(qn) v(tail_i) v(tail_q) v(col_ip) v(col_in) v(col_qp) v(col_qn) v(vb) v(vqh)
-save @q.xcore.xpair_ip.qnpn13g2[ic] @q.xcore.xmain_i1.qnpn13g2[ic] @q.xcore.xaux_i1.qnpn13g2[ic] @q.xcore.xmain_q1.qnpn13g2[ic]
+save v(out_p) v(out_n) v(ip) v(in) v(qp) v(qn) v(tail_i) v(tail_q) v(col_ip) v(col_in) v(col_qp) v(col_qn) v(vb) v(vqh) v(rfout)
+save i(vsense_ip) i(vsense_in) i(vsense_qp) i(vsense_qn) @q.xcore.xaux_i1.qnpn13g2[ic]
+save @q.xcore.xpair_ip.qnpn13g2[ic] @q.xcore.xpair_in.qnpn13g2[ic] @q.xcore.xpair_qp.qnpn13g2[ic] @q.xcore.xpair_qn.qnpn13g2[ic]
 
-* DC LEVELS
-set vce_min = 10
-foreach code 0 64 127
-  alter vcode dc = $code
+* QUAD CURRENT AND HEADROOM OVER EVERY CODE
+* Each collector node's quad current is its pair's collector current plus the
+* complement DAC's current, so no quad unit needs a probe (the extracted core
+* renames the main units).
+let lowest = vector(4) + 1
+let highest = vector(4) * 0
+let total = vector(4) * 0
+let vce_lowest = 10
+let code = 0
+while code < 128
+  alter vd6 dc = floor(code / 64) * high
+  alter vd5 dc = (floor(code / 32) - 2 * floor(code / 64)) * high
+  alter vd4 dc = (floor(code / 16) - 2 * floor(code / 32)) * high
+  alter vd3 dc = (floor(code / 8) - 2 * floor(code / 16)) * high
+  alter vd2 dc = (floor(code / 4) - 2 * floor(code / 8)) * high
+  alter vd1 dc = (floor(code / 2) - 2 * floor(code / 4)) * high
+  alter vd0 dc = (code - 2 * floor(code / 2)) * high
   op
+  let node = vector(4) * 0
+  let node[0] = @q.xcore.xpair_ip.qnpn13g2[ic] + i(vsense_ip)
+  let node[1] = @q.xcore.xpair_in.qnpn13g2[ic] + i(vsense_in)
+  let node[2] = @q.xcore.xpair_qp.qnpn13g2[ic] + i(vsense_qp)
+  let node[3] = @q.xcore.xpair_qn.qnpn13g2[ic] + i(vsense_qn)
+  let lowest = (node lt lowest) * node + (node ge lowest) * lowest
+  let highest = (node gt highest) * node + (node le highest) * highest
+  let total = total + node
 
   * A path at code 0 has no tail current and its tail floats up to the bases,
   * so that pair is left out of the lowest VCE.
   let vce = min2(v(out_p), v(out_n)) - max2(max2(v(col_ip), v(col_in)), max2(v(col_qp), v(col_qn)))
-  if $code > 0
+  if code > 0
     let vce = min2(vce, min2(v(col_ip), v(col_in)) - v(tail_i))
   end
-  if $code < 127
+  if code < 127
     let vce = min2(vce, min2(v(col_qp), v(col_qn)) - v(tail_q))
   end
-  if vce < $vce_min
-    set vce_min = "$&vce"
+  let vce_lowest = min2(vce_lowest, vce)
+  if code = 64
+    let value = v(vb)
+    echo "vb_v = $&value"
+    let value = v(vqh)
+    echo "vqh_v = $&value"
+    let value = v(tail_i)
+    echo "tail_v = $&value"
+    let value = v(col_ip)
+    echo "col_v = $&value"
+    let value = v(out_p)
+    echo "out_v = $&value"
+    let value = @q.xcore.xaux_i1.qnpn13g2[ic] * 1e6
+    echo "aux_unit_ic_ua = $&value"
   end
-  let main_ua = @q.xcore.xmain_i1.qnpn13g2[ic]*1e6
-  let aux_ua = @q.xcore.xaux_i1.qnpn13g2[ic]*1e6
-  let pair_ua = @q.xcore.xpair_ip.qnpn13g2[ic]*1e6
-  set main_ua_$code = "$&main_ua"
-  set aux_ua_$code = "$&aux_ua"
-  if $code = 64
-    let tail = v(tail_i)
-    let col = v(col_ip)
-    let vbv = v(vb)
-    let vqhv = v(vqh)
-    let out = v(out_p)
-    echo "vb_v = $&vbv"
-    echo "vqh_v = $&vqhv"
-    echo "tail_v = $&tail"
-    echo "col_v = $&col"
-    echo "out_v = $&out"
-    echo "pair_ic_code64_ua = $&pair_ua"
+  if code = 127
+    let value = v(tail_i)
+    echo "tail_full_v = $&value"
   end
-  if $code = 127
-    let tail = v(tail_i)
-    echo "tail_full_v = $&tail"
-    echo "pair_ic_code127_ua = $&pair_ua"
-  end
+  destroy
+  let code = code + 1
 end
-echo "vce_min_v = $vce_min"
-echo "main_quad_ic_ua = $main_ua_64"
-echo "aux_quad_ic_ua = $aux_ua_64"
-let spread = (max2($main_ua_0, max2($main_ua_64, $main_ua_127)) - min2($main_ua_0, min2($main_ua_64, $main_ua_127))) / $main_ua_64 * 100
-echo "main_quad_spread_pct = $&spread"
-let spread = (max2($aux_ua_0, max2($aux_ua_64, $aux_ua_127)) - min2($aux_ua_0, min2($aux_ua_64, $aux_ua_127))) / $aux_ua_64 * 100
-echo "aux_quad_spread_pct = $&spread"
+let codes_run = code
+let deviation = 100 * vecmax((highest - lowest) / (highest + lowest))
+let mean_ua = 1e6 * mean(total) / codes_run
+echo "codes_run = $&codes_run"
+echo "collector_current_deviation_pct = $&deviation"
+echo "collector_current_ua = $&mean_ua"
+echo "vce_lowest_v = $&vce_lowest"
 
 * CODE SWEEP
 * 25, 28 and 31 GHz; main and auxiliary quads in phase
 foreach code 0 32 64 96 127
-  alter vcode dc = $code
+  let code = $code
+  alter vd6 dc = floor(code / 64) * high
+  alter vd5 dc = (floor(code / 32) - 2 * floor(code / 64)) * high
+  alter vd4 dc = (floor(code / 16) - 2 * floor(code / 32)) * high
+  alter vd3 dc = (floor(code / 8) - 2 * floor(code / 16)) * high
+  alter vd2 dc = (floor(code / 4) - 2 * floor(code / 8)) * high
+  alter vd1 dc = (floor(code / 2) - 2 * floor(code / 4)) * high
+  alter vd0 dc = (code - 2 * floor(code / 2)) * high
   ac lin 3 25g 31g
   let out = v(out_p) - v(out_n)
   let gain = db(out)
@@ -195,21 +238,21 @@ echo "iq_phase_error_31ghz_deg = $&error"
 
 * AUXILIARY QUAD AND MAIN POLARITY
 * code 127; aux inverted against aux in phase, expected 6/8
-alter vsel_ai dc = 0
+alter vai dc = 0
 ac lin 1 28g 28g
 let out = v(out_p) - v(out_n)
 let ratio = mag(out) / 10^($gain_i_28/20)
 let value = ratio
 echo "aux_ratio = $&value"
-alter vsel_mi dc = 0
-alter vsel_ai dc = 1
+alter vmi dc = 0
+alter vai dc = high
 ac lin 1 28g 28g
 let out = v(out_p) - v(out_n)
 let step = 180/pi*cph(out) - $phase_i_28
 let step = step - 360*floor(step/360)
 let value = step
 echo "main_invert_phase_deg = $&value"
-alter vsel_mi dc = 1
+alter vmi dc = high
 
 * COLLECTOR NODE
 * RF off, 1 A into col_ip; the node admittance gives its capacitance and the quad pole
@@ -219,7 +262,14 @@ alter iprobe acmag = 1
 set cap_max = 0
 set pole_min = 1000
 foreach code 0 64 127
-  alter vcode dc = $code
+  let code = $code
+  alter vd6 dc = floor(code / 64) * high
+  alter vd5 dc = (floor(code / 32) - 2 * floor(code / 64)) * high
+  alter vd4 dc = (floor(code / 16) - 2 * floor(code / 32)) * high
+  alter vd3 dc = (floor(code / 8) - 2 * floor(code / 16)) * high
+  alter vd2 dc = (floor(code / 4) - 2 * floor(code / 8)) * high
+  alter vd1 dc = (floor(code / 2) - 2 * floor(code / 4)) * high
+  alter vd0 dc = (code - 2 * floor(code / 2)) * high
   ac lin 1 28g 28g
   let admittance = -1/v(col_ip)
   let cap = imag(admittance)/(2*pi*real(frequency))*1e15

@@ -1,15 +1,19 @@
 Collector-node capacitance of unit HBT instances
 ================================================
 
-**Failed.** With every quad and pair unit drawn as its own npn13G2 instance, the
-pair collector nodes of vm_core carried over 100 fF and the quad common-base pole
-fell well below the 35 GHz target.
+**Failed.** With every quad and pair unit written as its own npn13G2 instance, the
+pair collector nodes of vm_core carried more capacitance and the quad common-base
+pole fell toward the 35 GHz target at ff_hot.
 
-**Cause.** The kit's npn13G2 model puts a collector-substrate network (about
-23 fF less 1.5 fF per Nx, through 300 + 100 Nx ohm) on every instance, so sixteen
-unit instances on one node add over 300 fF.
+**Cause.** The kit's npn13G2 model puts a collector-substrate network (about 23 fF
+less 1.5 fF per Nx, through 300 + 100 Nx ohm) on every instance. That network sits in
+series with the collector-substrate junction of about 1.5 fF per emitter, so each
+extra instance adds only a few fF where its collector lands. Only the pair
+collectors sit on col_*; the quads' collectors are out_p and out_n. A rewrite with
+unit pairs measured 5.8 fF more on a col node (vm_core block bench, schematic, ff_hot).
 
-**Fix.** Each side is one Nx-scaled device (pair Nx = 8, main quad Nx = 7, auxiliary
-Nx = 1). The vm_core block bench gives 63 to 74 fF and a pole of 39 to 49 GHz over
-the corners (schematic). The 7:1 split now rests on the model's Nx scaling, which the
-same bench checks (auxiliary ratio 0.749 against 0.75).
+**Fix.** The pairs stay one multi-emitter device a side (now 4 emitters), so col_* carries one
+substrate network each. The quad devices are written as separate single-emitter
+units, because the kit draws one emitter-area deviation per instance and the 7:1
+split then averages over seven units; their substrate networks land on out_p and
+out_n, which the interstage transformer tunes.

@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Write build/crossings.toml: the block benches of signoff/phaser.toml at the crossings.
+
+The crossings are the corners of the specification's ranges that the three sign-off
+corners leave out. The configuration takes the cells, the [spice] settings and every
+bench whose name ends in _blk, with its rows, from signoff/phaser.toml, so the cell
+list stays in one place. `make crossings` writes it and runs it outside CI.
+"""
+
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+HEADER = """kind = "models"
+kit = "ihp-sg13g2"
+name = "crossings"
+
+[models]
+no_liberty = "the IP is an RF block judged by its own benches; no Liberty view models it"
+
+# CORNERS
+# slow devices and cold at the top of the supply, fast devices and hot at the bottom,
+# and the passives at the opposite corner to the transistors
+
+[[corner]]
+name = "ss_cold_high"
+process = "ss"
+vdd = 3.465
+temp = -40
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+params = {vddd = 1.32}
+
+[[corner]]
+name = "ff_hot_low"
+process = "ff"
+vdd = 3.135
+temp = 85
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+params = {vddd = 1.08}
+
+[[corner]]
+name = "ss_passives_fast"
+process = "ss"
+vdd = 3.3
+temp = 27
+res = "bcs"
+cap = "bcs"
+hbt = "wcs"
+params = {vddd = 1.2}
+
+[[corner]]
+name = "ff_passives_slow"
+process = "ff"
+vdd = 3.3
+temp = 27
+res = "wcs"
+cap = "wcs"
+hbt = "bcs"
+params = {vddd = 1.2}
+
+"""
+
+
+def quoted(value):
+    if isinstance(value, str):
+        return '"' + value.replace('\\', '\\\\').replace('"', '\\"') + '"'
+    if isinstance(value, list):
+        return "[" + ", ".join(quoted(item) for item in value) + "]"
+    return repr(value).lower() if isinstance(value, bool) else repr(value)
+
+
+def table(name, entries):
+    lines = [name]
+    lines += [f"{key} = {quoted(value)}" for key, value in entries.items()]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    config = tomllib.loads((ROOT / "signoff" / "phaser.toml").read_text())
+    benches = [bench for bench in config["bench"] if bench["name"].endswith("_blk")]
+    names = {bench["name"] for bench in benches}
+    rows = [row for row in config["spec"] if row["figure"].split(".")[0] in names]
+    if not benches or not rows:
+        sys.exit("crossings: no block benches or rows found in signoff/phaser.toml")
+    parts = [HEADER, table("[library]", config["library"]), table("[spice]", config["spice"])]
+    parts += [table("[[bench]]", bench) for bench in benches]
+    parts += [table("[[spec]]", {key: value for key, value in row.items() if key != "corners"})
+              for row in rows]
+    output = ROOT / "build" / "crossings.toml"
+    output.parent.mkdir(exist_ok=True)
+    output.write_text("\n".join(parts))
+    print(f"{output}: {len(benches)} benches, {len(rows)} rows")
+
+
+if __name__ == "__main__":
+    main()
