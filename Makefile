@@ -6,7 +6,7 @@ SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup check test signoff sweep table paths saves crossings clean
+.PHONY: setup check test signoff sweep table paths saves crossings layout extract clean
 
 $(VENV)/.installed: requirements.txt tools/setup.sh
 	tools/setup.sh
@@ -20,17 +20,18 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup saves layout
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
+	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).log || exit 1; done
 
 # Typical sweep of all 64 x 8 states and the phase bench, then their table
-sweep: setup
+sweep: setup layout
 	signoff sim $(CONFIG) sweep --corner tt
 	signoff sim $(CONFIG) phase --corner tt
 	$(PYTHON) tools/results_table.py build/signoff/phaser.sim.sweep/spec/values.csv \
 	  build/signoff/phaser.sim.phase/spec/values.csv --label "signoff sim of the sweep and phase benches at tt"
 
 # Design-time generators; their outputs are committed
-paths: setup
+paths: setup extract
 	$(PYTHON) tools/measure_paths.py tables/path_responses.csv
 
 table: setup
@@ -44,10 +45,12 @@ crossings: setup
 	$(PYTHON) tools/crossings.py
 	signoff run build/crossings.toml 2>&1 | tee build/crossings.log
 
-# Drawn vector-modulator core, written to build/gds
-.PHONY: layout
+# Drawn vector-modulator core, written to build/gds, and its extracted netlist in build/extracted
 layout:
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vm_core.py
+
+extract: layout
+	signoff extract signoff/vm_core.toml vm_core
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ Phaser enable bench: HBT VCE over the states, then wake-up and power-down in thr
 .include fixture.inc
 .include state_table.inc
 .include enable_saves.inc
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
@@ -30,11 +30,14 @@ while run < 72
     let gain = run - 64
   end
   foreach bit 0 1 2 3 4 5 6
-    alter vg$bit dc = table_g$bit[gain] * high
-    alter vd$bit dc = table_d$bit[phase] * high
+    let row = table_g$bit
+    alter vg$bit dc = row[gain] * high
+    let row = table_d$bit
+    alter vd$bit dc = row[phase] * high
   end
   foreach line mi mq ai aq
-    alter v$line dc = table_$line[phase] * high
+    let row = table_$line
+    alter v$line dc = row[phase] * high
   end
   op
   write op_$&run
@@ -62,11 +65,14 @@ while wake < 3
   while pass < 2
     reset
     foreach bit 0 1 2 3 4 5 6
-      alter vg$bit dc = table_g$bit[gain] * high
-      alter vd$bit dc = table_d$bit[phase] * high
+      let row = table_g$bit
+      alter vg$bit dc = row[gain] * high
+      let row = table_d$bit
+      alter vd$bit dc = row[phase] * high
     end
     foreach line mi mq ai aq
-      alter v$line dc = table_$line[phase] * high
+      let row = table_$line
+      alter v$line dc = row[phase] * high
     end
     if pass = 0
       alter vhold dc = high
@@ -91,11 +97,14 @@ end
 * 10 ns, after every node has settled.
 reset
 foreach bit 0 1 2 3 4 5 6
-  alter vg$bit dc = table_g$bit[0] * high
-  alter vd$bit dc = table_d$bit[0] * high
+  let row = table_g$bit
+  alter vg$bit dc = row[0] * high
+  let row = table_d$bit
+  alter vd$bit dc = row[0] * high
 end
 foreach line mi mq ai aq
-  alter v$line dc = table_$line[0] * high
+  let row = table_$line
+  alter v$line dc = row[0] * high
 end
 alter @vsp[sin] = [ 0 0 28e9 ]
 alter @vsn[sin] = [ 0 0 28e9 ]

@@ -12,10 +12,7 @@ Phaser mismatch bench: 64 phase states at maximum gain, 28 GHz, one mismatch sam
 .include fixture.inc
 .include state_table.inc
 
-* Newton from scratch never converges on the whole circuit, so each operating point
-* goes straight to gmin stepping; that saves about a third of its time. KLU and the
-* 1e12 ohm shunts take about a fifth off again with the same figures.
-.option noopiter klu rshunt=1e12
+.include solver.inc
 
 .control
 set num_threads=1

@@ -1,109 +1,201 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working
-concrete cases by hand from the kit's model cards. A second reading of the plan and
-the specification added two more cases. Each case below was either fixed in the plan
-or in the circuit, and each has a test or run that covers it. Figures quoted here are
-from the schematic.
+The phaser's accuracy rests on a few things that can quietly go wrong: the quads'
+common-base pole, which must be the same for I and Q and stay well above the band;
+the headroom of a five-high stack on a 3.135 V supply at every corner; the wake-up
+order of the bias, which sets the settle time; the voltage across the sg13_hv
+devices at control edges; and the loads that each block sees in the whole circuit
+but not on its own bench. Every case below was found by a review that had only the
+requirements and the plan, the first cut's netlists, or the floorplan, and worked
+it through to a failing case. Each has its fix, or the reason for none, and the run
+that covers it. Figures name their run and say whether they come from the schematic
+or the extracted core. The latest figures of every row are in the README's results,
+from the CI run named there.
+
+Plan
+----
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 8 30 32
+   :widths: 32 8 30 30
 
    * - Failing case
      - Severity
      - Fix, or reason for none
-     - Test or run that covers it
+     - Run that covers it
    * - The quads' common-base pole moves with the code (about 10 GHz at code 0 to
        80 GHz at code 127 with a small bleed), so I and Q lag differently in every
-       state: about 8 deg rms of phase error through an ideal table.
+       state, about 8 deg rms through an ideal table.
      - serious
      - A complementary 7-bit DAC on the same code sinks the rest of each path's
-       current from its collector nodes, so every quad carries the same current in
-       every state.
-     - ``collector`` bench: quad current of each collector node over codes 0 to 127,
-       every corner (0.42% at tt); phase and sweep rows.
-   * - Body effect on common-gate devices with bulk at vss raises Vth by about
+       current from its collector nodes, so every quad carries the same current.
+     - ``collector_current_constant`` row (``vm_core_blk``, all 128 codes, every
+       corner); phase and sweep rows.
+   * - Body effect on the common-gate devices with bulk at vss raises Vth by about
        0.37 V, and the quads saturate.
      - serious
-     - Isolated hv NMOS, and vg from an isolated replica at the gain stage's density
-       (5 uA/um, L = 0.6 um).
-     - ``enable`` bench prints the lowest HBT collector-emitter voltage enabled at
-       every corner; phase rows at ss_cold and ff_hot.
+     - Isolated hv NMOS, and vg from an isolated replica at the gain stage's density.
+     - ``hbt_headroom`` row; ``enable`` prints the lowest HBT VCE over every state.
    * - Rails stacked on a wrong VBE leave 0.45 to 0.5 V on the HBTs at ff_hot and put
        the IDAC sinks in triode.
      - serious
      - Tail held near 0.45 V by a resistor-referenced drop above a replica VBE; the
-       IDAC switches act as cascodes so every sink sits at one drain voltage.
-     - ``idac_blk`` prints the worst sink saturation margin at every corner;
-       ``collector`` and ``enable`` print the lowest HBT VCE.
-   * - Wake-up charge and order: a slow mirror gate and rails that come up after the
-       tails leave the output unsettled well past 20 ns.
+       IDAC switches act as cascodes.
+     - ``idac_sink_saturation`` and ``hbt_headroom`` rows at every corner.
+   * - Wake-up charge and order leave the output unsettled well past 20 ns.
      - serious
-     - Rails first, reference and DACs after; sink L of 1 um or less; a precharge of
-       the rails.
-     - ``settle_time`` row at every corner (``enable`` bench).
-   * - The pair bases load the polyphase filter differently with the code (28 to
-       45 fF), adding I/Q imbalance.
+     - Rails first, reference and DACs after; sink L of 1 um or less; precharge.
+     - ``settle_time`` row at every corner, three wake-up states.
+   * - The pair bases load the polyphase filter differently with the code.
      - serious
-     - Last filter stage of 50 ohm; the state table is fitted to the whole circuit at
-       tt, which absorbs the code-dependent load.
+     - Last filter stage of 50 ohm; the state table is fitted to the whole circuit.
      - Phase rows at every corner.
-   * - A signed gain-step limit passes a step that is too large (a 7.8 dB step gives
-       -0.8 dB).
+   * - A signed gain-step limit passes a step that is too large.
      - minor
      - The gain-step error is the largest magnitude of (G_g - G_0) + g.
-     - Unit tests with steps of +0.8 and -0.8 dB in both orders.
-   * - 3.465 V across sg13_hv devices in power-down.
-     - minor
-     - The interstage node is held low by pd in power-down; every hv device whose
-       gate or drain can see the supply has L of 0.6 um or more.
-     - ``enable`` bench prints the largest hv device voltage.
-   * - Power-down entry leaves the emitters high while the bases fall, a reverse
-       VEB above BVEBO.
+     - Unit tests with steps of +0.8 and -0.8 dB.
+   * - Power-down entry leaves the emitters high while the bases fall.
      - minor
      - The bases fall first and the DACs keep sinking for about 2 ns.
-     - ``enable`` bench runs both edges and prints the largest reverse VEB.
-   * - CPU time of the benches was underestimated.
-     - minor
-     - Sweep at 1 GHz steps; the planted fault aims at a short block bench.
-     - CI wall time in the README.
-   * - With the gain stage's bulk on its source, every drain-bulk capacitance joins
-       src to out, bypasses the steering and shrinks the gain steps.
+     - ``enable`` prints the largest reverse VEB.
+   * - With the gain stage's bulk on its source, the drain-bulk capacitance joins
+       src to out and shrinks the gain steps.
      - serious
-     - The isolated wells of both halves are tied to a new ``ct`` port of the gain
-       stage, the interstage secondary's centre tap, which has the sources' DC level
-       but is an RF virtual ground.
-     - Shown on the gain_stage block bench at tt: bulk on source gave 0.82 dB of
-       step error and 11.9 deg of phase spread over the gain states, bulk on ct
-       0.096 dB and 0.57 deg. ``gain_step_error`` and ``gain_stage_step_error`` rows
-       at every corner.
-   * - settle time measured against the end of a short enabled window can pass while
-       the output still drifts (a 10% error decaying over 40 ns reads 12.5 ns instead
-       of 23 ns).
+     - The isolated wells are tied to ``ct``, the interstage secondary's centre tap.
+     - ``gain_step_error`` and ``gain_stage_step_error`` rows at every corner.
+   * - Settle time measured against the end of a short window passes a slow drift.
      - serious
-     - The final gain and phase come from a separate transient of the same circuit,
+     - The final gain and phase come from a separate reference run of the same
        state and tone, started from the enabled operating point.
-     - ``enable`` bench; unit test with that drift, which must read 23 ns.
-   * - The vg rail is a flipped voltage follower, a feedback loop that the plan did
-       not have.
+     - ``enable`` bench; unit test with a 40 ns drift that must read 23 ns.
+
+First cut
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+   * - CI took 12,000 to 18,000 CPU-seconds, over the 6,000 that a 2-core machine
+       allows, because every state's operating point is solved from scratch by gmin
+       stepping.
+     - serious
+     - Not mended. The causes were traced (the level-shifter latches, the vm_core
+       HBTs' self-heating nodes and the bias replica stack; see the note on the
+       operating point), but plain Newton still fails. KLU and 1e12 ohm shunts take
+       about a fifth off with the same figures. Open item ``cpu_budget``.
+     - CPU-seconds printed by ``.ci/run``, in the README.
+   * - ``collector_pole`` passed only with ideal DAC stand-ins on col_*; the real
+       IDAC and the drawn core put the pole at 28 GHz at ff_hot.
+     - serious
+     - Real IDAC, bias, polarity drivers and gain stage in the block bench;
+       4-emitter pairs, smaller neutralisation, 0.6 mA a node.
+     - ``collector_pole`` row on the extracted core at every corner.
+   * - The drawn core adds col_* routing.
+     - serious
+     - Node budgeted in the floorplan; routing kept short; pole held on the
+       extracted netlist.
+     - Floorplan note; ``collector_pole`` on the extracted core.
+   * - The enable bench ran state 0 only; vb still rose at the falling edge and the
+       tails went to -0.41 V after it.
+     - serious
+     - Wake-up at phase states 0, 16 (the lowest code, Q pair at full current) and 8 at
+       gain 7, worst reported;
+       HBT VCE over all 64 phase and 8 gain states; power-down current over whole
+       tone periods and again after a tone-free wake and sleep cycle; vb follower at
+       the replica's density; tail clamps in power-down.
+     - ``enable`` bench: ``settle_time``, ``hbt_vce``, ``powerdown_current``,
+       ``supply_power``, and the printed ``bias_settle_ns`` and
+       ``tail_min_asleep_v``.
+   * - 3.86 to 3.99 V across sg13_hv devices at control edges.
+     - serious
+     - Level-shifter pull-downs switched at the source with charge cancellation;
+       a state-change bench toggles every control line.
+     - ``hv_overstress`` row on ``state_change``.
+   * - gain_step_error 0.46 dB at tt; the gain stage bench used ideal loads.
+     - serious
+     - Real transformers and loads on the gain stage bench; output capacitance
+       held constant over the gain states; counts set at every corner.
+     - ``gain_step_error`` and ``gain_stage_step_error``; ``gain`` prints
+       ``gain_phase_variation_deg``.
+   * - Block benches held rows with ideal neighbours.
+     - moderate
+     - Each block bench loads its block with its next stage and drives it through
+       1 kohm with 100 ps edges.
+     - Block rows at every corner.
+   * - One 10% emitter-area draw per instance makes an Nx=7 against Nx=1 split
+       14% sigma.
+     - moderate
+     - Quad devices drawn and written as single-emitter units.
+     - ``mismatch_rms_phase_error`` on the extracted core; mean and sigma in the
+       README.
+   * - The collector and IDAC benches ran 25 and 6 codes but said 0 to 127.
      - minor
-     - Its start-up and its recovery from a gate-charge kick are shown at every corner.
-     - ``vg_loop_startup`` and ``vg_loop_stability`` rows on ``bias_blk``.
+     - ``vm_core_blk`` runs all 128 codes for the collector rows.
+     - ``collector_current_constant``, ``hbt_headroom``.
+   * - Unit tests used the same response at every frequency; rms gain error and the
+       enable figures had no known answer.
+     - moderate
+     - Tests with a worst point inside the band in both orders, asserted rms gain
+       error, and known-answer enable runs.
+     - ``pytest`` in CI.
+   * - Three statements were wrong (a resistor value, a capacitance claim, plot
+       labels).
+     - minor
+     - Corrected.
+     - Read again.
+   * - The 64-state mean gain spanned 6 to 8 dB over the band.
+     - serious
+     - Interstage loosely coupled and output transformer tightly coupled, tuned
+       apart.
+     - ``phase`` prints ``gain_spread_db`` at every corner.
 
-Review runs
------------
+Floorplan
+---------
 
-The runs that cover the serious cases gave, in the CI run of commit 28e1223 (schematic):
+The floorplan of the drawn core was given, with the requirements only, to a reviewer
+who had no part in it.
 
-- Quad current of each collector node over codes 0 to 127: within 0.42% at tt, 0.40% at
-  ss_cold and 0.48% at ff_hot (``collector``).
-- Lowest collector-emitter voltage of a conducting pair or quad HBT over the codes:
-  0.56 V at tt, 0.52 V at ss_cold, 0.61 V at ff_hot (``collector``); lowest of any HBT
-  enabled: 0.59, 0.56 and 0.63 V (``enable``).
-- Worst IDAC sink saturation margin: 0.072 V at tt, 0.075 V at ss_cold, 0.065 V at
-  ff_hot (``idac_blk``).
-- Settle time: 15.1 ns at tt, 15.9 ns at ss_cold, 10.7 ns at ff_hot (``enable``).
-- rms phase error of the 64 states over 25 to 31 GHz: 0.67 deg at tt, 1.12 deg at
-  ss_cold, 1.64 deg at ff_hot (``phase``).
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+   * - A node's current moves with the code, so the Q nodes at 3:1 would carry
+       0.24 mA and their pole fall to 16 GHz.
+     - serious
+     - No fault: the complementary DAC holds every node's current whatever the code.
+       The floorplan note now says so.
+     - ``collector_current_constant``.
+   * - The pole, 31.1 GHz, was measured on a stale bench with ideal stand-ins.
+     - serious
+     - Block bench with the real IDAC; pairs, neutralisation and current changed.
+     - ``collector_pole`` on the extracted core.
+   * - col_* on 0.2 um Metal2 with one Via1 carries up to 0.96 mA against about
+       0.4 mA allowed.
+     - serious
+     - Link, straps, pair collector and tail widened; via arrays sized for the
+       worst current.
+     - Width table in the floorplan note; DRC and LVS.
+   * - One substrate tie for 186 um of strip, against the kit's 20 um latch-up rule.
+     - moderate
+     - Contacts on the shared rings and a tie at each end; farthest device 6.2 um
+       from a tie.
+     - DRC; the rule's distance was checked once by script, outside CI.
+   * - Figures in the floorplan note did not add up.
+     - minor
+     - Corrected.
+     - Read again.
+
+Crossings
+---------
+
+RESULTS OF THE CROSSINGS

@@ -91,3 +91,33 @@ AVAILABLE_GAIN_OFFSET_DB = 10.0 * np.log10(4.0 * SOURCE_RESISTANCE / LOAD_RESIST
 def transducer_gain_db(output_per_volt):
     """Power gain into the load for an output phasor per volt of source EMF."""
     return gain_db(output_per_volt) + AVAILABLE_GAIN_OFFSET_DB
+
+
+def gain_spread_db(response):
+    """Largest less smallest, over frequency, of the mean state gain in dB.
+
+    response has shape (frequencies, 64 phase states).
+    """
+    response = np.asarray(response)
+    if response.ndim != 2 or response.shape[1] != PHASE_STATES or response.shape[0] < 2:
+        raise ValueError(f"expected shape (frequencies, {PHASE_STATES}), got {response.shape}")
+    if not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise ValueError("response holds a zero or non-finite value")
+    mean_gain = np.mean(gain_db(response), axis=1)
+    return float(np.max(mean_gain) - np.min(mean_gain))
+
+
+def gain_phase_variation_deg(response):
+    """Largest, over the 64 phase states, of the peak-to-peak phase over the gain states.
+
+    response has shape (8 gain states, 64 phase states) at one frequency. Phases are
+    taken against gain state 0 of the same phase state, so a response near 180 deg
+    does not wrap into a full turn.
+    """
+    response = np.asarray(response)
+    if response.shape != (GAIN_STATES, PHASE_STATES):
+        raise ValueError(f"expected shape ({GAIN_STATES}, {PHASE_STATES}), got {response.shape}")
+    if not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise ValueError("response holds a zero or non-finite value")
+    relative = np.degrees(np.angle(response / response[:1]))
+    return float(np.max(np.max(relative, axis=0) - np.min(relative, axis=0)))

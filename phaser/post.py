@@ -35,6 +35,7 @@ def phase_figures(folder):
         "rms_gain_error_db": metrics.worst(metrics.rms_gain_error_db(response)),
         "monotonic_steps": metrics.monotonic_steps(_at_frequency(freq, response)),
         "peak_gain_db": metrics.peak_gain_db(response) + metrics.AVAILABLE_GAIN_OFFSET_DB,
+        "gain_spread_db": metrics.gain_spread_db(response),
     }
 
 
@@ -53,7 +54,10 @@ def gain_figures(folder):
     states = metrics.GAIN_STATES * metrics.PHASE_STATES
     freq, response = read_complex_table(folder / "gain.dat", states, 1)
     single = _at_frequency(freq, response).reshape(metrics.GAIN_STATES, metrics.PHASE_STATES)
-    return {"gain_step_error_db": metrics.gain_step_error_db(single)}
+    return {
+        "gain_step_error_db": metrics.gain_step_error_db(single),
+        "gain_phase_variation_deg": metrics.gain_phase_variation_deg(single),
+    }
 
 
 def mismatch_figures(folder):
@@ -76,7 +80,7 @@ def _edges(time, control):
 
 
 def device_voltages(folder, data):
-    """Extreme HBT and hv MOS terminal voltages over a transient."""
+    """Extreme HBT and hv MOS terminal voltages over a transient or an operating point."""
     texts = [(folder / name).read_text() for name in ("run.sp", "cells.spice")
              if (folder / name).is_file()]
     if len(texts) != 2:
@@ -101,12 +105,37 @@ def device_voltages(folder, data):
     for _, _, (d, g, s, b) in mos:
         vd, vg, vs = voltage(d), voltage(g), voltage(s)
         hv.append(np.maximum.reduce([np.abs(vd - vs), np.abs(vg - vs), np.abs(vg - vd)]))
-    return np.array(vce), np.array(veb), np.array(hv), len(hbts), len(mos)
+    shape = np.shape(data[next(iter(data))])
+    vce, veb, hv = (np.array([np.broadcast_to(v, shape) for v in group]) for group in (vce, veb, hv))
+    return vce, veb, hv, len(hbts), len(mos)
 
 
-def enable_figures(folder):
-    reference = read_raw(folder / "enable_reference.raw")
-    main = read_raw(folder / "enable.raw")
+# Wake-up runs of the enable bench: (phase state, gain state) each
+WAKE_STATES = [(0, 0), (16, 0), (8, 7)]
+OPERATING_POINTS = 72
+TONE_PERIOD = 1.0 / FREQUENCY_HZ
+BIAS_NODES = ["xdut.vb", "xdut.vqh", "xdut.vql", "xdut.vg", "xdut.iref", "xdut.xidac.vcasc",
+              "xdut.tail_i", "xdut.tail_q"]
+BIAS_TOLERANCE_V = 0.01
+
+
+def bias_settle_time(time, data, final, rise, fall):
+    """Latest time after rise at which a bias node is more than 10 mV from its final value."""
+    latest = 0.0
+    for node in BIAS_NODES:
+        key = f"v({node})"
+        if key not in data or key not in final:
+            raise BenchDataError(f"bias node {node} was not saved")
+        enabled = (time > rise) & (time < fall)
+        away = enabled & (np.abs(data[key] - final[key][-1]) > BIAS_TOLERANCE_V)
+        if np.any(away):
+            latest = max(latest, float(np.max(time[away]) - rise))
+    return latest
+
+
+def wake_figures(folder, index):
+    reference = read_raw(folder / f"reference_{index}")
+    main = read_raw(folder / f"wake_{index}")
     time = main["time"]
     rise, fall = _edges(time, main["v(en_drive)"])
 
@@ -118,22 +147,87 @@ def enable_figures(folder):
     settle = enable.settle_time(ends, phasors, final, rise)
 
     vdd_current = -main["i(vvdd)"]
-    vddd_current = -main["i(vvddd)"]
-    vdd = main["v(vdd)"]
-    vddd = main["v(vddd)"]
-    powerdown = enable.window_mean(time, vdd_current, rise - 2e-9, rise - 0.2e-9)
-    power = enable.window_mean(time, vdd * vdd_current + vddd * vddd_current, fall - 5e-9, fall - 0.2e-9)
+    power = main["v(vdd)"] * vdd_current - main["v(vddd)"] * main["i(vvddd)"]
+    before = enable.window_mean(time, vdd_current, rise - 0.1e-9 - 28 * TONE_PERIOD, rise - 0.1e-9)
+    enabled_power = enable.window_mean(time, power, fall - 0.1e-9 - 56 * TONE_PERIOD, fall - 0.1e-9)
 
     vce, veb, hv, _, _ = device_voltages(folder, main)
-    enabled = (time > fall - 5e-9) & (time < fall - 0.2e-9)
     return {
         "settle_ns": settle * 1e9,
-        "powerdown_current_ua": powerdown * 1e6,
-        "supply_power_mw": power * 1e3,
+        "bias_settle_ns": bias_settle_time(time, main, reference, rise, fall) * 1e9,
+        "powerdown_before_ua": before * 1e6,
+        "supply_power_mw": enabled_power * 1e3,
         "hbt_vce_max_v": float(np.max(vce)),
-        "hbt_vce_min_v": float(np.min(vce[:, enabled])),
         "hbt_veb_reverse_max_v": float(np.max(veb)),
         "hv_voltage_max_v": float(np.max(hv)),
+    }
+
+
+CYCLE_LEAKAGE_WINDOW = 10e-9
+
+
+def cycle_figures(folder):
+    """Leakage and node extremes of the wake and sleep cycle run, which has no tone."""
+    main = read_raw(folder / "cycle")
+    time = main["time"]
+    _, fall = _edges(time, main["v(en_drive)"])
+    if time[-1] - CYCLE_LEAKAGE_WINDOW < fall + 20e-9:
+        raise BenchDataError("the cycle run ends too soon after en falls")
+    leakage = enable.window_mean(time, -main["i(vvdd)"], time[-1] - CYCLE_LEAKAGE_WINDOW, time[-1])
+    vce, veb, hv, _, _ = device_voltages(folder, main)
+    asleep = time > fall
+    tails = np.minimum(main["v(xdut.tail_i)"], main["v(xdut.tail_q)"])
+    return {
+        "powerdown_after_ua": leakage * 1e6,
+        "hbt_vce_max_v": float(np.max(vce)),
+        "hbt_veb_reverse_max_v": float(np.max(veb)),
+        "hv_voltage_max_v": float(np.max(hv)),
+        "tail_min_asleep_v": float(np.min(tails[asleep])),
+    }
+
+
+def operating_point_figures(folder):
+    """Highest and lowest HBT VCE over the enabled operating points of every state."""
+    highest, lowest = [], []
+    for run in range(OPERATING_POINTS):
+        data = read_raw(folder / f"op_{run}")
+        vce, _, _, _, _ = device_voltages(folder, data)
+        highest.append(np.max(vce))
+        lowest.append(np.min(vce))
+    return max(highest), min(lowest)
+
+
+def enable_figures(folder):
+    wakes = [wake_figures(folder, index) for index in range(len(WAKE_STATES))]
+    cycle = cycle_figures(folder)
+    vce_high, vce_low = operating_point_figures(folder)
+    runs = wakes + [cycle]
+    figures = {
+        "settle_ns": metrics.worst([wake["settle_ns"] for wake in wakes]),
+        "powerdown_current_ua": metrics.worst(
+            [wake["powerdown_before_ua"] for wake in wakes] + [cycle["powerdown_after_ua"]]),
+        "supply_power_mw": metrics.worst([wake["supply_power_mw"] for wake in wakes]),
+        "hbt_vce_max_v": metrics.worst([vce_high] + [run["hbt_vce_max_v"] for run in runs]),
+        "hbt_vce_min_enabled_v": float(vce_low),
+        "hbt_veb_reverse_max_v": metrics.worst([run["hbt_veb_reverse_max_v"] for run in runs]),
+        "hv_voltage_max_v": metrics.worst([run["hv_voltage_max_v"] for run in runs]),
+        "bias_settle_ns": metrics.worst([wake["bias_settle_ns"] for wake in wakes]),
+        "tail_min_asleep_v": cycle["tail_min_asleep_v"],
+        "powerdown_after_wake_ua": cycle["powerdown_after_ua"],
+    }
+    for (phase, gain), wake in zip(WAKE_STATES, wakes):
+        figures[f"settle_phase{phase}_gain{gain}_ns"] = wake["settle_ns"]
+    return figures
+
+
+def state_change_figures(folder):
+    """Extreme device voltages while every control line switches."""
+    data = read_raw(folder / "state_change")
+    vce, veb, hv, _, _ = device_voltages(folder, data)
+    return {
+        "hv_voltage_max_v": float(np.max(hv)),
+        "hbt_vce_max_v": float(np.max(vce)),
+        "hbt_veb_reverse_max_v": float(np.max(veb)),
     }
 
 
@@ -143,6 +237,7 @@ BENCHES = {
     "gain": gain_figures,
     "mismatch": mismatch_figures,
     "enable": enable_figures,
+    "state_change": state_change_figures,
 }
 
 

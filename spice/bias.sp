@@ -50,7 +50,7 @@ xsink_out ngate pgate vdd vdd sg13_hv_pmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps
 
 * follower pull-downs
 xsink_diode ngate ngate vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsink_vb vb ngate vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 40 uA, 2 pF of load
+xsink_vb vb ngate vss vss sg13_hv_nmos w=20u l=0.6u ng=4 as=5.3p ad=5.3p ps=25u pd=25u ; 200 uA, for the follower's gm
 xsink_vqh vqh ngate vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 40 uA
 xsink_vql vql ngate vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 20 uA
 xsink_loop loop_gate ngate vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 40 uA
@@ -66,15 +66,18 @@ xstack_follow_rep stack_mid stack_mid vb_rep vb_rep sg13_hv_nmos w=8u l=0.6u ng=
 xstack_hbt vb_rep vb_rep stack_low vss npn13G2 Nx=1
 xstack_res_low stack_low vss vss rppd w=0.5u l=22.2u ; 11.55 kohm, 0.46 V
 
+* vb charges the polyphase filter's 1 pF input couplings through its bias resistors, and
+* the last tens of mV go at the follower's gm. At 40 uA vb took 25 ns to come within 1%
+* at tt, so its follower runs at 200 uA.
 xfollow_vqh vdd stack_top vqh vqh sg13_hv_nmos w=8u l=0.6u ng=2 as=2.28p ad=2.28p ps=13.1u pd=13.1u ; 40 uA at the replica's density
-xfollow_vb vdd stack_mid vb vb sg13_hv_nmos w=8u l=0.6u ng=2 as=2.28p ad=2.28p ps=13.1u pd=13.1u ; 40 uA at the replica's density
+xfollow_vb vdd stack_mid vb vb sg13_hv_nmos w=40u l=0.6u ng=10 as=10p ad=10p ps=30u pd=30u ; 200 uA at the replica's density
 xfollow_vql vdd stack_mid vql vql sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * GAIN-STAGE GATE RAIL
-* Replica: an isolated NMOS at the gain stage's 5 uA/um standing on a copy of vqh, so the
+* Replica: an isolated NMOS at the gain stage's 6 uA/um standing on a copy of vqh, so the
 * quad collectors sit one VBE above the quad emitters. A resistor-referenced 1.85 V base
 * scaled with vdd and left the quads 0.45 V at ss_cold.
-xvg_rep vg_rep vg_rep vg_base vg_base sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA
+xvg_rep vg_rep vg_rep vg_base vg_base sg13_hv_nmos w=3.3u l=0.6u ng=1 as=1.12p ad=1.12p ps=7.28u pd=7.28u ; 20 uA, 6 uA/um like the gain stage
 xfollow_vg_base vdd stack_top vg_base vg_base sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA of its own
 xsink_vg_base vg_base ngate vss vss sg13_hv_nmos w=3u l=0.6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 30 uA, takes the replica's 20 uA too
 xvg_level vg_in vg_in vg_rep vdd sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA, the sense PMOS's density

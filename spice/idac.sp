@@ -56,6 +56,12 @@ xcasc_clamp vcasc powerdown vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.
 xtop_clamp casc_top powerdown vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xhelp_clamp help_top window_b vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* When vcasc falls the steering switches' gate overlap pulls the floating tails to about
+* -0.4 V, which forward-biases every switch drain for tens of ns. The tails are held at vss
+* from the same edge.
+xtail_clamp_i tail_i powerdown vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sinks the switches' gate charge
+xtail_clamp_q tail_q powerdown vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sinks the switches' gate charge
+
 * TAIL DAC
 * The steering pair is the cascode: its gate goes to vcasc or to vss, so every sink of both
 * DACs sits at the same drain voltage whatever the code.

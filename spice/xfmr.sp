@@ -14,3 +14,16 @@ Rs2 s2r s2 {6.2832*f0*ls/2/q}
 K1 Lp1 Ls1 {k}
 K2 Lp2 Ls2 {k}
 .ends xfmr
+
+* INTERSTAGE
+* Loosely coupled, so the quad collectors and the gain stage's sources form two
+* over-coupled resonators with a double-humped response over the band.
+.subckt interstage p1 p2 ct1 s1 s2 ct2
+xwinding p1 p2 ct1 s1 s2 ct2 xfmr lp=520p ls=196p k=0.34
+.ends interstage
+
+* OUTPUT TRANSFORMER
+* Coupled tightly and tuned apart from the interstage, higher in the band.
+.subckt output_transformer p1 p2 ct1 s1 s2 ct2
+xwinding p1 p2 ct1 s1 s2 ct2 xfmr lp=540p ls=92p k=0.85
+.ends output_transformer

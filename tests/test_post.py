@@ -138,3 +138,25 @@ def test_sweep_worst_over_the_band(tmp_path, worst_index):
     figures = post.sweep_figures(tmp_path)
     assert figures["rms_phase_error_deg"] == pytest.approx(2.0 * np.sqrt(63 / 64))
     assert figures["rms_gain_error_db"] == pytest.approx(0.2)
+
+
+def test_state_change_figures_known_answer(tmp_path):
+    (tmp_path / "run.sp").write_text("title\nXdut a b 0 top\n")
+    (tmp_path / "cells.spice").write_text(
+        ".subckt top c e vss\n"
+        "XQ1 c base e vss npn13G2 Nx=1\n"
+        "XM1 c base e vss sg13_hv_nmos w=1u l=0.6u\n.ends\n")
+    time = np.array([0.0, 1.0, 2.0])
+    names = ["time", "v(a)", "v(b)", "v(xdut.base)"]
+    values = np.column_stack([time, [3.3, 3.5, 0.0], [0.0, -0.2, 0.1], [3.3, 0.2, 0.0]])
+    write_binary_raw(tmp_path / "state_change", names, values)
+    figures = post.state_change_figures(tmp_path)
+    assert figures["hv_voltage_max_v"] == pytest.approx(3.7)
+    assert figures["hbt_vce_max_v"] == pytest.approx(3.7)
+    assert figures["hbt_veb_reverse_max_v"] == pytest.approx(0.1)
+
+
+def test_state_change_missing_run_fails(tmp_path):
+    (tmp_path / "run.sp").write_text("title\n")
+    with pytest.raises(post.BenchDataError, match="missing"):
+        post.state_change_figures(tmp_path)

@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """Write the enable bench's save list: every HBT and hv MOS terminal net of the phaser.
 
-A full save of the whole circuit over the 50 ns transient would hold every
+A full save of the whole circuit over the enable transients would hold every
 device's inner nodes and run to gigabytes, so the bench saves only the nets
 that the device-voltage figures read. The bench's post script fails if a net
 it needs is missing, so a stale list cannot pass unnoticed.
 """
 
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,7 +16,8 @@ sys.path.insert(0, str(ROOT))
 
 from phaser.spicedata import flatten, parse_subcircuits  # noqa: E402
 
-CELLS = ["ppf", "vm_core", "idac", "pol_drive", "gain_stage", "bias", "level_shifter", "phaser", "xfmr"]
+# the leaf cells of the sign-off configuration, and the levels that the benches include
+CELLS = tomllib.loads((ROOT / "signoff" / "phaser.toml").read_text())["library"]["cells"] + ["phaser", "xfmr"]
 ALWAYS = ["v(rfout)", "v(en_drive)", "v(vdd)", "v(vddd)", "i(vvdd)", "i(vvddd)"]
 
 

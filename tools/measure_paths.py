@@ -11,6 +11,7 @@ import argparse
 import os
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -22,7 +23,20 @@ sys.path.insert(0, str(ROOT))
 from phaser import statetable  # noqa: E402
 from phaser.spicedata import read_complex_table  # noqa: E402
 
-CELLS = ["ppf", "vm_core", "idac", "pol_drive", "gain_stage", "bias", "level_shifter"]
+CONFIG = ROOT / "signoff" / "phaser.toml"
+
+
+def cell_netlists():
+    """Each cell's netlist as signoff simulates it: the extracted one for a drawn cell."""
+    config = tomllib.loads(CONFIG.read_text())
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    netlists = []
+    for cell in config["library"]["cells"]:
+        path = ROOT / ("build/extracted/" + cell + ".spice" if cell in drawn else f"spice/{cell}.sp")
+        if not path.is_file():
+            raise SystemExit(f"{path}: missing; run `make extract` first")
+        netlists.append(path)
+    return netlists
 FREQUENCIES = 7
 COMBINATIONS = 4
 
@@ -37,7 +51,7 @@ def header(pdk):
              f".lib {models}/cornerHBT.lib hbt_typ",
              f".lib {models}/cornerDIO.lib dio_tt",
              ".temp 27", ".param vdd=3.3 vddd=1.2"]
-    lines += [f".include {ROOT}/spice/{cell}.sp" for cell in CELLS]
+    lines += [f".include {path}" for path in cell_netlists()]
     return "\n".join(lines) + "\n"
 
 
@@ -82,7 +96,7 @@ def main():
     i_path = np.transpose(i_path[..., ::-1], (2, 1, 0))
     q_path = np.transpose(q_path[..., ::-1], (2, 1, 0))
     statetable.write_paths(args.output, freq, i_path, q_path,
-                           "schematic at tt, 3.3 V, 27 C, whole circuit at maximum gain")
+                           "tt, 3.3 V, 27 C, whole circuit at maximum gain, drawn cells extracted")
     print(f"wrote {args.output}")
 
 

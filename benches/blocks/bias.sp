@@ -4,9 +4,11 @@ bias block bench: wake-up and power-down into idac at code 64
 
 vsupply vdd 0 {vdd}
 
-* en from a 200 ohm driver with 100 ps edges
-venable en_drive 0 pulse(0 {vdd} 5n 100p 100p 30n 100n)
-xen_res en_drive en 0 rppd w=2u l=1.54u
+* en from 1.2 V logic through 1 kohm with 100 ps edges and the en level shifter
+vlogic vddd 0 {vddd}
+venable en_drive 0 pulse(0 {vddd} 5n 100p 100p 30n 100n)
+ren en_drive en_logic 1k
+xshift en_logic en en_b vddd vdd 0 level_shifter
 
 * code 64
 vcode_high d6 0 {vdd}
@@ -17,13 +19,23 @@ vd3 d3 0 0
 vd2 d2 0 0
 vd1 d1 0 0
 
-* stand-in loads: ppf bias and decoupling (1 pF MIM and the pair bases), quad bases,
-* pol_drive, gain-stage gates
-cload_vb vb 0 1.1p
+* vb feeds the real polyphase filter, whose 1 pF input couplings charge through it, with
+* the pair bases (45 fF each at code 127) on its outputs
+vsource_p source_p 0 0
+vsource_n source_n 0 0
+rsource_p source_p rfin_p 50
+rsource_n source_n rfin_n 50
+xppf rfin_p rfin_n vb ip in qp qn 0 ppf
+cbase_ip ip 0 45f
+cbase_in in 0 45f
+cbase_qp qp 0 45f
+cbase_qn qn 0 45f
+rload_vb vb 0 400k ; base current of the pairs
+
+* stand-in loads: quad bases, pol_drive, gain-stage gates
 cload_vqh vqh 0 1p
 cload_vql vql 0 0.5p
 cload_vg vg 0 0.6p
-rload_vb vb 0 400k
 rload_vqh vqh 0 300k
 
 * gain-stage gate kick at 25 ns: 60 fC out of vg

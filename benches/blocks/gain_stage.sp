@@ -1,14 +1,15 @@
 * gain_stage block bench
 
 .option method=gear reltol=1e-4
+.include ../../spice/xfmr.sp
 
 Vvdd vdd 0 {vdd}
 
 * VG FROM A REPLICA
-* isolated hv NMOS at 5 uA/um, L = 0.6 um, source at 1.85 V
+* isolated hv NMOS at 6 uA/um, L = 0.6 um, source at 1.85 V
 Vreplica_supply replica_supply 0 {vdd}
 Vreplica_source replica_source 0 1.85
-Ireplica replica_supply replica_gate 100u
+Ireplica replica_supply replica_gate 120u
 Xmreplica replica_gate replica_gate replica_source replica_source sg13_hv_nmos w=20u l=0.6u ng=4 m=1 as=4.24p ad=3.8p ps=25.36u pd=21.52u
 Vvg_scale vg_scale 0 1
 Bvg vg 0 v=v(replica_gate)*v(vg_scale)
@@ -24,18 +25,22 @@ Vg2 g2 0 0
 Vg1 g1 0 0
 Vg0 g0 0 0
 
-* MODULATOR AND INTERSTAGE STAND-INS
-Isource_p src_p 0 dc 1m ac 0.5
-Isource_n src_n 0 dc 1m ac 0.5 180
-Lsecondary_p src_p ct 1n
-Lsecondary_n src_n ct 1n
+* MODULATOR
+* Norton source with the quads' output admittance at 28 GHz and tt, 4.5 kohm and 63 fF
+* between vm_p and vm_n, measured on the whole circuit (extracted vm_core) with the
+* transformers open. The capacitance goes to ground on each side, and each side sinks
+* the 1.2 mA of the stack through the interstage windings.
+Isource_p vm_p 0 dc 1.2m ac 0.5
+Isource_n vm_n 0 dc 1.2m ac 0.5 180
+Rsource vm_p vm_n 4.5k
+Csource_p vm_p 0 126f
+Csource_n vm_n 0 126f
 
+* TRANSFORMERS AND LOAD
+Xinter vm_p vm_n ct src_p src_n ct interstage
 Xdut src_p src_n ct vg pd g6 g5 g4 g3 g2 g1 g0 out_p out_n vdd 0 gain_stage
-
-* OUTPUT TRANSFORMER STAND-IN
-Lprimary_p out_p vdd 0.3n
-Lprimary_n out_n vdd 0.3n
-Rload out_p out_n 50
+Xout out_p out_n vdd rfout 0 out_ct output_transformer
+Rload rfout 0 50
 
 .control
 set num_threads=1
@@ -53,7 +58,7 @@ echo "gs_vds_v = $&vds"
 echo "gs_vgs_v = $&vgs"
 set vdd_value = $&vdd_level
 
-* eight gain states at 28 GHz
+* GAIN STATES AT 28 GHZ
 setplot const
 let gains = vector(8)
 let phases = vector(8)
@@ -69,9 +74,8 @@ while state < 8
     let bit = bit + 1
   end
   ac lin 1 28e9 28e9
-  let load_current = (v(out_p) - v(out_n)) / 50
-  let gain_db = db(load_current)
-  let phase_deg = ph(load_current)
+  let gain_db = db(v(rfout))
+  let phase_deg = ph(v(rfout))
   set gain_value = $&gain_db
   set phase_value = $&phase_deg
   setplot const
@@ -90,7 +94,8 @@ echo "gs_gain_state0_db = $&gain0"
 echo "gain_step_error_db = $&step_error"
 echo "phase_spread_deg = $&phase_spread"
 
-* power-down: vg low, pd high, modulator off
+* POWER-DOWN
+* vg low, pd high, modulator off
 alter vpd dc = $vdd_value
 alter vvg_scale dc = 0
 alter isource_p dc = 0

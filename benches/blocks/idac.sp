@@ -1,11 +1,13 @@
 idac block bench: code sweep with held tails and collector nodes
 
-.param vdd=3.3
-.param tail_low=0.45
 .option method=gear reltol=1e-4
 
 vsupply vdd 0 {vdd}
-iref_source vdd iref 63u
+vlogic vddd 0 {vddd}
+
+* iref from the real bias cell, enabled
+xbias vdd vdd 0 iref_bias vb vqh vql vg pd bias
+viref iref_bias iref 0
 venable en 0 {vdd}
 
 * held tails and collector nodes
@@ -16,7 +18,8 @@ vcol_in col_in 0 1.15
 vcol_qp col_qp 0 1.15
 vcol_qn col_qn 0 1.15
 
-* code bits, 0 or vdd
+* CODE BITS
+* 1.2 V logic levels through 1 kohm and the level shifters, as in the phaser
 vbit6 bit6 0 0
 vbit5 bit5 0 0
 vbit4 bit4 0 0
@@ -24,18 +27,26 @@ vbit3 bit3 0 0
 vbit2 bit2 0 0
 vbit1 bit1 0 0
 vbit0 bit0 0 0
-ed6 d6 0 bit6 0 {vdd}
-ed5 d5 0 bit5 0 {vdd}
-ed4 d4 0 bit4 0 {vdd}
-ed3 d3 0 bit3 0 {vdd}
-ed2 d2 0 bit2 0 {vdd}
-ed1 d1 0 bit1 0 {vdd}
-ed0 d0 0 bit0 0 {vdd}
+rbit6 bit6 logic6 1k
+rbit5 bit5 logic5 1k
+rbit4 bit4 logic4 1k
+rbit3 bit3 logic3 1k
+rbit2 bit2 logic2 1k
+rbit1 bit1 logic1 1k
+rbit0 bit0 logic0 1k
+xls6 logic6 d6 d6_b vddd vdd 0 level_shifter
+xls5 logic5 d5 d5_b vddd vdd 0 level_shifter
+xls4 logic4 d4 d4_b vddd vdd 0 level_shifter
+xls3 logic3 d3 d3_b vddd vdd 0 level_shifter
+xls2 logic2 d2 d2_b vddd vdd 0 level_shifter
+xls1 logic1 d1 d1_b vddd vdd 0 level_shifter
+xls0 logic0 d0 d0_b vddd vdd 0 level_shifter
 
 x1 tail_i tail_q col_ip col_in col_qp col_qn iref en d6 d5 d4 d3 d2 d1 d0 vdd 0 idac
 
 .control
 set num_threads=1
+let high = @vlogic[dc]
 let error_max = 0
 let margin_min = 10
 let worst_code = -1
@@ -48,25 +59,25 @@ foreach low 0.45 0.6
       let b = n - bit
       let n = floor(n / 2)
       if k = 0
-        alter vbit0 dc = b
+        alter vbit0 dc = b * high
       end
       if k = 1
-        alter vbit1 dc = b
+        alter vbit1 dc = b * high
       end
       if k = 2
-        alter vbit2 dc = b
+        alter vbit2 dc = b * high
       end
       if k = 3
-        alter vbit3 dc = b
+        alter vbit3 dc = b * high
       end
       if k = 4
-        alter vbit4 dc = b
+        alter vbit4 dc = b * high
       end
       if k = 5
-        alter vbit5 dc = b
+        alter vbit5 dc = b * high
       end
       if k = 6
-        alter vbit6 dc = b
+        alter vbit6 dc = b * high
       end
       let k = k + 1
     end
@@ -85,8 +96,10 @@ foreach low 0.45 0.6
     let tail_q = -i(vtail_q) * 1e6
     let comp_i = (-i(vcol_ip) - i(vcol_in)) * 1e6
     let comp_q = (-i(vcol_qp) - i(vcol_qn)) * 1e6
-    let sum_i_error = abs(tail_i + comp_i - 1000) / 10
-    let sum_q_error = abs(tail_q + comp_q - 1000) / 10
+    * full scale is 254 units of iref/16
+    let full_scale = 15.875 * i(viref) * 1e6
+    let sum_i_error = abs(tail_i + comp_i - full_scale) / full_scale * 100
+    let sum_q_error = abs(tail_q + comp_q - full_scale) / full_scale * 100
     if sum_i_error > error_max
       let error_max = sum_i_error
     end

@@ -40,19 +40,19 @@ rd2 d2_drive idac2 1k
 rd1 d1_drive idac1 1k
 rd0 d0_drive idac0 1k
 rg gsw 0 1k
-xls_en en en_h en_hb vddd vdd 0 level_shifter
-xls_d6 idac6 d6 d6_b vddd vdd 0 level_shifter
-xls_d5 idac5 d5 d5_b vddd vdd 0 level_shifter
-xls_d4 idac4 d4 d4_b vddd vdd 0 level_shifter
-xls_d3 idac3 d3 d3_b vddd vdd 0 level_shifter
-xls_d2 idac2 d2 d2_b vddd vdd 0 level_shifter
-xls_d1 idac1 d1 d1_b vddd vdd 0 level_shifter
-xls_d0 idac0 d0 d0_b vddd vdd 0 level_shifter
-xls_mi mi mi_h mi_hb vddd vdd 0 level_shifter
-xls_mq mq mq_h mq_hb vddd vdd 0 level_shifter
-xls_ai ai ai_h ai_hb vddd vdd 0 level_shifter
-xls_aq aq aq_h aq_hb vddd vdd 0 level_shifter
-xls_g gsw g g_b vddd vdd 0 level_shifter
+xshift_en en en_h en_hb vddd vdd 0 level_shifter
+xshift_d6 idac6 d6 d6_b vddd vdd 0 level_shifter
+xshift_d5 idac5 d5 d5_b vddd vdd 0 level_shifter
+xshift_d4 idac4 d4 d4_b vddd vdd 0 level_shifter
+xshift_d3 idac3 d3 d3_b vddd vdd 0 level_shifter
+xshift_d2 idac2 d2 d2_b vddd vdd 0 level_shifter
+xshift_d1 idac1 d1 d1_b vddd vdd 0 level_shifter
+xshift_d0 idac0 d0 d0_b vddd vdd 0 level_shifter
+xshift_mi mi mi_h mi_hb vddd vdd 0 level_shifter
+xshift_mq mq mq_h mq_hb vddd vdd 0 level_shifter
+xshift_ai ai ai_h ai_hb vddd vdd 0 level_shifter
+xshift_aq aq aq_h aq_hb vddd vdd 0 level_shifter
+xshift_g gsw g g_b vddd vdd 0 level_shifter
 
 * NEIGHBOURS
 * The real bias, IDAC and polarity drivers feed the core, and the interstage
@@ -65,9 +65,9 @@ vsense_in col_in dac_in dc 0
 vsense_qp col_qp dac_qp dc 0
 vsense_qn col_qn dac_qn dc 0
 xpol mi_h mq_h ai_h aq_h vqh vql bmi_p bmi_n bai_p bai_n bmq_p bmq_n baq_p baq_n vdd 0 pol_drive
-xinter out_p out_n ct gs_p gs_n ct xfmr lp=505p ls=88p k=0.76
+xinter out_p out_n ct gs_p gs_n ct interstage
 xgain gs_p gs_n ct vg pd g g g g g g g go_p go_n vdd 0 gain_stage
-xout go_p go_n vdd rfout 0 out_ct xfmr lp=626p ls=90p k=0.74
+xout go_p go_n vdd rfout 0 out_ct output_transformer
 rload rfout 0 50
 iprobe col_ip 0 dc 0 ac 0
 
