@@ -20,8 +20,8 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup saves layout
-	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).log || exit 1; done
+	status=0; for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).log || status=1; done; exit $$status
 
 # Typical sweep of all 64 x 8 states and the phase bench, then their table
 sweep: setup layout

@@ -107,8 +107,9 @@ First cut
      - Wake-up at phase states 0, 16 (the lowest code, Q pair at full current) and 8 at
        gain 7, worst reported;
        HBT VCE over all 64 phase and 8 gain states; power-down current over whole
-       tone periods and again after a tone-free wake and sleep cycle; vb follower at
-       the replica's density; tail clamps in power-down.
+       tone periods and again after a tone-free wake and sleep cycle; tail clamps in
+       power-down. A faster vb follower settled vb but overstressed a quad HBT at
+       wake-up, so it was reverted and vb's settling is an open item.
      - ``enable`` bench: ``settle_time``, ``hbt_vce``, ``powerdown_current``,
        ``supply_power``, and the printed ``bias_settle_ns`` and
        ``tail_min_asleep_v``.
@@ -198,4 +199,8 @@ who had no part in it.
 Crossings
 ---------
 
-RESULTS OF THE CROSSINGS
+Each block bench was run once at the crossings of the supply, temperature and
+process ranges that the sign-off corners leave out (slow and cold at the high
+supply, fast and hot at the low supply, and the passives at the opposite corner to
+the transistors). The runs and their figures are in the crossings note. No block
+stopped working and no row was missed there, so no crossing was added as a row.

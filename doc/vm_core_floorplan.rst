@@ -253,7 +253,14 @@ Nx = 4 pairs and 2.2 um capacitors as first drawn, after is the mended layout.
      - 32.56 GHz
      - 32.47 GHz
 
-The node's conductance is 13.1 to 13.2 mS in all three runs, so at 32.5 GHz each fF
+These runs had 0.5 mA on each collector node at tt. The complementary DAC holds a
+node's current whatever the code (the ``collector_current_constant`` row), so the pole
+does not move with the state. With the IDAC reference raised to 0.6 mA a node, the
+same section gives 63.8 fF and 37.3 GHz at ff_hot on the mended layout (scratch run
+of the section, extracted core), and the ``collector_pole`` row judges the whole
+block bench at every corner.
+
+The node's conductance is 13.1 to 13.2 mS in all three runs above, so at 32.5 GHz each fF
 costs about 0.5 GHz. The 35 GHz target allows 59.94 fF at the extracted
 conductance (13.18 mS), and the mended core misses it by 4.66 fF. The static
 capacitance that Magic extracts on each collector node is split below (``signoff

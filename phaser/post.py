@@ -114,8 +114,9 @@ def device_voltages(folder, data):
 WAKE_STATES = [(0, 0), (16, 0), (8, 7)]
 OPERATING_POINTS = 72
 TONE_PERIOD = 1.0 / FREQUENCY_HZ
-BIAS_NODES = ["xdut.vb", "xdut.vqh", "xdut.vql", "xdut.vg", "xdut.iref", "xdut.xidac.vcasc",
-              "xdut.tail_i", "xdut.tail_q"]
+# The tails are left out: a path with no current leaves its tail floating, and the
+# output's settle time already covers the tails of the paths that carry current.
+BIAS_NODES = ["xdut.vb", "xdut.vqh", "xdut.vql", "xdut.vg", "xdut.iref", "xdut.xidac.vcasc"]
 BIAS_TOLERANCE_V = 0.01
 
 

@@ -42,7 +42,7 @@ xmaster_res pgate master_low vss rppd w=0.5u l=110u ; 57 kohm
 xmaster_switch master_low en vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmaster_park pgate en vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-xiref_out iref_high pgate vdd vdd sg13_hv_pmos w=15.1u l=0.6u ng=2 as=4.3p ad=4.3p ps=24u pd=24u ; 76 uA, 0.6 mA a collector node
+xiref_out iref_high pgate vdd vdd sg13_hv_pmos w=15.7u l=0.6u ng=2 as=4.47p ad=4.47p ps=25u pd=25u ; 79 uA, 0.62 mA a collector node
 xiref_switch iref release_b iref_high vdd sg13_hv_pmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xstack_out stack_top pgate vdd vdd sg13_hv_pmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; 40 uA
 xvg_out vg_rep pgate vdd vdd sg13_hv_pmos w=6u l=0.6u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u ; 30 uA
@@ -50,7 +50,7 @@ xsink_out ngate pgate vdd vdd sg13_hv_pmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps
 
 * follower pull-downs
 xsink_diode ngate ngate vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsink_vb vb ngate vss vss sg13_hv_nmos w=20u l=0.6u ng=4 as=5.3p ad=5.3p ps=25u pd=25u ; 200 uA, for the follower's gm
+xsink_vb vb ngate vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 40 uA, 2 pF of load
 xsink_vqh vqh ngate vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 40 uA
 xsink_vql vql ngate vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 20 uA
 xsink_loop loop_gate ngate vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 40 uA
@@ -59,7 +59,7 @@ xsink_level vg_in ngate vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p 
 * BASE RAILS
 * One stack gives vb = 0.45 V + VBE and vqh = vb + 0.70 V through isolated NMOS followers
 * (bulk to source) whose Vgs the stack replicates at the same 5 uA/um.
-* The HBT runs at 40 uA, about half a quad unit's 75 uA, so the tail sits about
+* The HBT runs at 40 uA, about half a quad unit's 78 uA, so the tail sits about
 * VT ln(1.9) below the bottom resistor's 0.46 V.
 xstack_res_high stack_top stack_mid vss rppd w=0.5u l=36.3u ; 18.9 kohm, 0.70 V with the followers' load
 xstack_follow_rep stack_mid stack_mid vb_rep vb_rep sg13_hv_nmos w=8u l=0.6u ng=2 as=1.9p ad=1.9p ps=15.1u pd=15.1u
@@ -67,10 +67,12 @@ xstack_hbt vb_rep vb_rep stack_low vss npn13G2 Nx=1
 xstack_res_low stack_low vss vss rppd w=0.5u l=22.2u ; 11.55 kohm, 0.46 V
 
 * vb charges the polyphase filter's 1 pF input couplings through its bias resistors, and
-* the last tens of mV go at the follower's gm. At 40 uA vb took 25 ns to come within 1%
-* at tt, so its follower runs at 200 uA.
+* the last tens of mV go at the follower's gm. A 200 uA follower brought vb within 1% in
+* 8 to 12 ns, but the quad collectors then rose ahead of their emitters at wake-up and an
+* HBT saw 1.53 V at ff_hot, so the follower stays at 40 uA until the wake-up order is
+* reworked.
 xfollow_vqh vdd stack_top vqh vqh sg13_hv_nmos w=8u l=0.6u ng=2 as=2.28p ad=2.28p ps=13.1u pd=13.1u ; 40 uA at the replica's density
-xfollow_vb vdd stack_mid vb vb sg13_hv_nmos w=40u l=0.6u ng=10 as=10p ad=10p ps=30u pd=30u ; 200 uA at the replica's density
+xfollow_vb vdd stack_mid vb vb sg13_hv_nmos w=8u l=0.6u ng=2 as=2.28p ad=2.28p ps=13.1u pd=13.1u ; 40 uA at the replica's density
 xfollow_vql vdd stack_mid vql vql sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * GAIN-STAGE GATE RAIL

@@ -1,7 +1,7 @@
 .subckt gain_stage src_p src_n ct vg pd g6 g5 g4 g3 g2 g1 g0 out_p out_n vdd vss
 
 * COMMON-GATE PAIRS
-* One unit is 2.17 um in two fingers; 92 units a side carry 1.2 mA, 6 uA/um.
+* One unit is 2.17 um in two fingers; 92 units a side carry 1.25 mA, 6.2 uA/um.
 * Segments are built only from this unit (m), because the kit model steers a device of
 * another finger count differently at 28 GHz (its bulk resistance scales with ng/w).
 * The switched segments sit up to a unit below their nominal shares. An output device

@@ -1,7 +1,7 @@
 .subckt idac tail_i tail_q col_ip col_in col_qp col_qn iref en d6 d5 d4 d3 d2 d1 d0 vdd vss
 
 * REFERENCE
-* Unit sink is 1 um at L 0.6 um for 4.7 uA (half an LSB, 1.2 mA full scale). The diode sits behind its own
+* Unit sink is 1 um at L 0.6 um for 4.9 uA (half an LSB, 1.25 mA full scale). The diode sits behind its own
 * cascode so that it runs at the same drain voltage as every DAC sink.
 xref_casc iref vcasc ref_low vss sg13_hv_nmos w=16u l=0.6u ng=16 as=3.23p ad=3.23p ps=23.5u pd=23.5u ; 16 units, iref
 xref ref_low iref vss vss sg13_hv_nmos w=16u l=0.6u ng=16 as=3.23p ad=3.23p ps=23.5u pd=23.5u

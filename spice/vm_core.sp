@@ -6,12 +6,12 @@
 * col_* light (one collector-substrate network and half the collector area of eight).
 
 * I TRANSCONDUCTOR
-* 0.6 mA full scale a side, 150 uA an emitter
+* 0.62 mA full scale a side, 156 uA an emitter
 xpair_ip col_ip ip tail_i vss npn13G2 Nx=4
 xpair_in col_in in tail_i vss npn13G2 Nx=4
 
 * I MAIN QUAD
-* 7 units a device: 0.525 mA of the 0.6 mA node
+* 7 units a device: 0.55 mA of the 0.62 mA node
 xmain_i1_unit1 out_p bmi_p col_ip vss npn13G2 Nx=1
 xmain_i1_unit2 out_p bmi_p col_ip vss npn13G2 Nx=1
 xmain_i1_unit3 out_p bmi_p col_ip vss npn13G2 Nx=1
@@ -42,7 +42,7 @@ xmain_i4_unit6 out_p bmi_n col_in vss npn13G2 Nx=1
 xmain_i4_unit7 out_p bmi_n col_in vss npn13G2 Nx=1
 
 * I AUXILIARY QUAD
-* 1 unit: 75 uA
+* 1 unit: 78 uA
 xaux_i1 out_p bai_p col_ip vss npn13G2 Nx=1
 xaux_i2 out_n bai_n col_ip vss npn13G2 Nx=1
 xaux_i3 out_n bai_p col_in vss npn13G2 Nx=1

@@ -2,7 +2,7 @@
 """Write build/crossings.toml: the block benches of signoff/phaser.toml at the crossings.
 
 The crossings are the corners of the specification's ranges that the three sign-off
-corners leave out. The configuration takes the cells, the [spice] settings and every
+corners leave out. The configuration takes the cells and their layouts, the [spice] settings and every
 bench whose name ends in _blk, with its rows, from signoff/phaser.toml, so the cell
 list stays in one place. `make crossings` writes it and runs it outside CI.
 """
@@ -89,7 +89,9 @@ def main():
     rows = [row for row in config["spec"] if row["figure"].split(".")[0] in names]
     if not benches or not rows:
         sys.exit("crossings: no block benches or rows found in signoff/phaser.toml")
-    parts = [HEADER, table("[library]", config["library"]), table("[spice]", config["spice"])]
+    parts = [HEADER, table("[library]", config["library"])]
+    parts += [table("[[cell]]", cell) for cell in config.get("cell", [])]
+    parts += [table("[spice]", config["spice"])]
     parts += [table("[[bench]]", bench) for bench in benches]
     parts += [table("[[spec]]", {key: value for key, value in row.items() if key != "corners"})
               for row in rows]

@@ -64,7 +64,7 @@ def enable_plot(folder, output, label):
         axis.grid(alpha=0.3)
     top.axhspan(-0.5, 0.5, color="green", alpha=0.1)
     bottom.axhspan(-3, 3, color="green", alpha=0.1)
-    figure.suptitle(f"wake-up and power-down at 28 GHz, phase state 16 (lowest code), {label}", fontsize=9)
+    figure.suptitle(f"wake-up at 28 GHz, phase state 16 (lowest code), {label}", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

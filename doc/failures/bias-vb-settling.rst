@@ -35,3 +35,11 @@ In the whole circuit at tt (a shortened copy of the enable bench with only its w
 and sleep cycle, no tone, run build/signoff/newton.en_tt) vb is within 10 mV of its
 final 1.238 V 9 ns after en rises, and the tails 12 ns after. The enable bench
 was not rerun.
+
+**Reverted.** In the CI run of commit 573cf7a the 200 uA follower put 1.53 V across a
+quad HBT at ff_hot about 4 ns after en rose (hbt_vce row, 1.5 V): vg and with it the
+interstage centre tap came up before the quad rails and collector nodes, which the
+faster vb no longer held back. A tone-free wake and sleep run of the enable bench at
+ff_hot gave 1.534 V with the 200 uA follower and 1.448 V with the 40 uA one (scratch
+runs build/signoff/kA.sim.cyc and kC.sim.cyc, extracted vm_core). The follower is back
+at 40 uA, and vb's slow settling is an open item until the wake-up order is reworked.

@@ -18,10 +18,12 @@ block bench at ff_hot:
   37.5 GHz, schematic).
 - Neutralisation capacitors resized to the smaller pairs' base-collector
   capacitance, 2.2 um (7.6 fF) instead of 3.1 um.
-- 20% more current per node (0.6 mA at tt), from a 76 uA IDAC reference: the node's
+- 25% more current per node (0.62 mA at tt), from a 79 uA IDAC reference: the node's
   capacitance is mostly junction and wire, so the pole rises nearly with the
-  current. Supply power rises by about 1.3 mW.
+  current. Supply power rises by about 1.6 mW.
 
-With all three and the mended layout, the extracted node carries 63.8 fF and the
-pole is 37.3 GHz at ff_hot (scratch run of that section, extracted core). The
-``collector_pole`` row judges the whole block bench at every corner.
+With a 76 uA reference and the mended layout the CI run of commit 573cf7a gave
+36.3 GHz at tt and 40.5 GHz at ff_hot but 34.95 GHz at ss_cold, so the reference went
+up by another 4%. The same section then gives 36.05 GHz at ss_cold (scratch run
+build/signoff/pF.sim.pole, extracted core, with the final bias). The ``collector_pole`` row judges the
+whole block bench at every corner.
