@@ -40,9 +40,12 @@ pairings too, so each block bench was run once, outside CI, at four crossings:
      - 27 C
 
 ``make crossings`` writes ``build/crossings.toml`` from the block benches and rows of
-the sign-off configuration and runs it. The figures below are from that run on the
-commit that adds this note (schematic blocks, extracted vm_core), on a machine shared
-with a CI run.
+the sign-off configuration and runs it. The first five rows below are from that run
+on commit 573cf7a (schematic blocks), made on a machine shared with a CI run. Under that
+load two runs ran past their 30 minutes and were made again alone: the level shifter
+at ss_cold_high (run build/signoff/crossings.sim.level_shifter_blk), and the vm_core
+block bench at every crossing (run build/signoff/crossings.sim.vm_core_blk, extracted
+vm_core).
 
 Results
 -------
@@ -81,16 +84,35 @@ Results
      - 0.057
      - 0.147
    * - level_shifter_delay (<= 1000 ps)
-     - LS_SCH
+     - 634
      - 813
      - 836
      - 629
-   * - collector_pole (>= 35 GHz)
-     - VM_SCH
-     - VM_FHL
-     - VM_SPF
-     - VM_FPS
+   * - collector_pole (>= 35 GHz), commit 573cf7a
+     - 39.9
+     - 35.3
+     - **34.9**
+     - 38.2
+   * - collector_pole (>= 35 GHz), final bias
+     - 41.2
+     - 36.4
+     - 35.9
+     - 39.5
+   * - collector_current_constant (<= 1 %)
+     - 0.36 to 0.85 over the four
+     -
+     -
+     -
+   * - hbt_headroom (>= 0.4 V)
+     - 0.52 to 0.63 over the four
+     -
+     -
+     -
 
-Every row that ran is met at every crossing.
-
-VM_NOTE
+The collector pole missed at ss_passives_fast on commit 573cf7a, where slow
+transistors meet fast passives. Which of the corner's settings costs the most was not
+separated. It was mended with the 4% higher IDAC reference that the ss_cold corner also needed, and the
+last row gives the collector-node section of the block bench with the final bias
+(scratch run build/signoff/xpole.sim.pole, extracted vm_core). The crossings are not
+kept as rows, because every row is met at every crossing with the final circuit;
+the pole at ss_passives_fast has the least margin, 0.9 GHz.

@@ -203,4 +203,6 @@ Each block bench was run once at the crossings of the supply, temperature and
 process ranges that the sign-off corners leave out (slow and cold at the high
 supply, fast and hot at the low supply, and the passives at the opposite corner to
 the transistors). The runs and their figures are in the crossings note. No block
-stopped working and no row was missed there, so no crossing was added as a row.
+stopped working. The collector pole missed by 0.14 GHz at slow transistors with fast
+passives on commit 573cf7a, and the 4% higher IDAC reference that ss_cold needed
+mends it (35.9 GHz). No crossing was added as a row.
