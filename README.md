@@ -2,7 +2,7 @@
 
 The phaser is the phase and gain control of one element of a duty-cycled phased-array receiver. It has 64 phase states in 5.625° steps and 8 gain states in 1 dB steps, runs from a 3.3 V analog supply and a 1.2 V logic supply, and is woken for every TDD slot. Its main figure is the rms phase error over all 64 states without calibration.
 
-It uses dual-ellipse vector summation. An RC polyphase filter splits the differential input into I and Q, and each path drives an npn13G2 Gilbert cell. An HBT transconductor has gm proportional to its current, so a plain vector modulator draws a rhombus. Each path therefore carries a main quad (7 units) and an auxiliary quad (1 unit) on the same collector nodes. The auxiliary quad runs in phase (weight 1) or inverted (weight 6/8), and the states are picked from the two resulting ellipses. A 7-bit IDAC splits one tail current between I and Q, and a complementary DAC on the same code keeps every quad's current constant, so the quads' common-base pole does not move with the code. A common-gate sg13_hv gain stage is stacked on the modulator for current reuse and steers signal current between the output and a dump to vdd.
+It uses dual-ellipse vector summation. An RC polyphase filter splits the differential input into I and Q, and each path drives an npn13G2 Gilbert cell. An HBT transconductor has gm proportional to its current, so a plain vector modulator draws a rhombus. Each path therefore carries a main quad (7 single-emitter units a device) and an auxiliary quad (1 unit) on the same collector nodes, 0.62 mA a node. The auxiliary quad runs in phase (weight 1) or inverted (weight 6/8), and the states are picked from the two resulting ellipses. A 7-bit IDAC splits one tail current between I and Q, and a complementary DAC on the same code keeps every quad's current constant, so the quads' common-base pole does not move with the code. A common-gate sg13_hv gain stage is stacked on the modulator for current reuse and steers signal current between the output and a dump to vdd. The interstage transformer is loosely coupled and the output transformer tightly coupled, tuned apart, which keeps the gain within 2 dB over 25 to 31 GHz. vm_core is drawn in KLayout from the kit's PCells (`layout/vm_core.py`), and every bench simulates its extracted netlist.
 
 ```
  rfin_p/n ─┤ppf├─ I± ─┐                     interstage            output
