@@ -71,7 +71,7 @@ Figures from the CI run (.ci/run in a clean clone with an empty HOME) of commit 
 
 Two rows missed in that run, and both were mended after it; the CI run that follows this commit judges them again:
 
-- hbt_vce at ff_hot (1.534 V against 1.5 V), about 4 ns after en rises. A faster vb follower, added in that commit, let vg and the interstage centre tap rise ahead of the quad rails. The follower is back at 40 uA, and a tone-free wake and sleep run of the enable bench at ff_hot now gives 1.448 V (scratch run build/signoff/kF.sim.cyc, extracted core, final circuit), at 9.49 mW supply power at tt in the same run. vb now settles late again, an open item (vb_settling).
+- hbt_vce at ff_hot (1.534 V against 1.5 V), about 4 ns after en rises. A faster vb follower, added in that commit, let vg and the interstage centre tap rise ahead of the quad rails. The follower is back at 40 uA, and a tone-free wake and sleep run of the enable bench at ff_hot now gives 1.448 V (scratch run build/signoff/kF.sim.cyc, extracted core, final circuit), at 9.49 mW supply power at tt in the same run. A wake-up of phase state 0 with the tone on the final circuit settles in 11.2, 11.4 and 10.8 ns at tt, ss_cold and ff_hot, with 1.448 V the highest HBT collector-emitter voltage at ff_hot (scratch run build/signoff/wk.sim.wake, extracted core). vb now settles late again, an open item (vb_settling).
 - collector_pole at ss_cold (34.95 GHz against 35 GHz). The IDAC reference went up by 4%, and the collector-node section of the vm_core block bench now gives 36.05 GHz at ss_cold (scratch run build/signoff/pF.sim.pole, extracted core, final circuit).
 
 The benches also print figures that no row holds, from the same CI run (extracted core):
