@@ -91,7 +91,8 @@ First cut
        about a fifth off with the same figures. Open item ``cpu_budget``.
      - CPU-seconds printed by ``.ci/run``, in the README.
    * - ``collector_pole`` passed only with ideal DAC stand-ins on col_*; the real
-       IDAC and the drawn core put the pole at 28 GHz at ff_hot.
+       IDAC and the drawn core put the pole at 28 GHz at ff_hot (scratch run of the
+       block bench's collector-node section, extracted core).
      - serious
      - Real IDAC, bias, polarity drivers and gain stage in the block bench;
        4-emitter pairs, smaller neutralisation, 0.6 mA a node.

@@ -80,12 +80,17 @@ def test_edges_found_and_checked():
         post._edges(time, np.zeros_like(time))
 
 
-def test_device_voltages_both_signs(tmp_path):
-    (tmp_path / "run.sp").write_text("title\nXdut a b 0 top\n")
-    (tmp_path / "cells.spice").write_text(
+def write_one_device_netlist(folder):
+    """One HBT and one hv NMOS with collector and drain on a, emitter and source on b."""
+    (folder / "run.sp").write_text("title\nXdut a b 0 top\n")
+    (folder / "cells.spice").write_text(
         ".subckt top c e vss\n"
         "XQ1 c base e vss npn13G2 Nx=1\n"
         "XM1 c base e vss sg13_hv_nmos w=1u l=0.6u\n.ends\n")
+
+
+def test_device_voltages_both_signs(tmp_path):
+    write_one_device_netlist(tmp_path)
     time = np.array([0.0, 1.0, 2.0])
     names = ["time", "v(a)", "v(b)", "v(xdut.base)"]
     values = np.column_stack([time, [1.0, 1.6, 0.2], [0.2, 0.1, 1.4], [0.9, 0.9, 0.0]])
@@ -141,11 +146,7 @@ def test_sweep_worst_over_the_band(tmp_path, worst_index):
 
 
 def test_state_change_figures_known_answer(tmp_path):
-    (tmp_path / "run.sp").write_text("title\nXdut a b 0 top\n")
-    (tmp_path / "cells.spice").write_text(
-        ".subckt top c e vss\n"
-        "XQ1 c base e vss npn13G2 Nx=1\n"
-        "XM1 c base e vss sg13_hv_nmos w=1u l=0.6u\n.ends\n")
+    write_one_device_netlist(tmp_path)
     time = np.array([0.0, 1.0, 2.0])
     names = ["time", "v(a)", "v(b)", "v(xdut.base)"]
     values = np.column_stack([time, [3.3, 3.5, 0.0], [0.0, -0.2, 0.1], [3.3, 0.2, 0.0]])

@@ -76,3 +76,8 @@ The stretch row for peak gain (-12 dB or more) is missed at every corner. In the
 the old values reached about -12 dB with the extracted core, but only at 25 GHz, and the
 new values move no state's phase against state 0 by more than 0.35 deg, or its gain by
 more than 0.06 dB.
+
+With 0.6 mA a collector node and the level shifter's final form, the CI run of commit
+573cf7a gave a gain spread of 1.00, 1.79 and 1.75 dB and a peak gain of -13.1, -13.6
+and -11.75 dB at tt, ss_cold and ff_hot (phase bench, extracted vm_core), so the
+stretch row is met at ff_hot only.

@@ -76,3 +76,8 @@ well. The tt run failed first at gain state 4, phase state 54, which converged w
 on its own. A hand run of every fourth phase state at ff_hot failed the same way with the
 balance capacitors removed, so they are not its cause. Before it failed, the tt run gave 0.07 dB of step error and 0.33 deg
 of phase variation over gain states 0 to 3 and all 64 phase states.
+
+The failing runs had KLU on, which the benches then used; with KLU off (the operating
+point note) the whole gain bench completed at every corner in the CI run of commit
+573cf7a: gain_step_error 0.13, 0.19 and 0.08 dB and gain_phase_variation 0.83, 0.96
+and 0.86 deg at tt, ss_cold and ff_hot (extracted vm_core, 0.6 mA a collector node).
