@@ -105,7 +105,7 @@ make sweep        # installs what is needed, sweeps all 64 x 8 states at tt and 
 bash .ci/run      # installs what is needed, runs the unit tests and the whole sign-off
 ```
 
-That CI run (commit 573cf7a) took 5,410 s of wall time on 8 cores, on a machine shared with the crossings and mismatch-split runs, and stopped at the first failing configuration, so the vm_core configuration was run by hand afterwards on the same commit (`signoff run signoff/vm_core.toml`): SIGNOFF PASS, with DRC clean, LVS matching 72 devices and 21 ports, the planted layout fault caught by LVS, and the phase bench on the extracted core at 0.416, 1.111 and 1.550 deg rms phase error at tt, ss_cold and ff_hot (limit 3 deg). Its CPU-seconds were not recorded, because .ci/run then printed its times only on success; it now prints them on every exit. By the count of operating points (about 5,000, at 3 to 5 s each from scratch) and the enable transients (about 40 CPU-minutes a corner), CI takes roughly 20,000 CPU-seconds, over three times the 6,000 that a 2-core machine allows within CI's 120 minutes. The run pinned to two cores (`taskset -c 0,1 bash .ci/run`) was not made, because at that count it cannot finish in 120 minutes. This is the open item cpu_budget in `signoff/pending`, and the operating-point note in `doc/failures/` records what was traced.
+That CI run (commit 573cf7a) took 5,410 s of wall time on 8 cores, on a machine shared with the crossings and mismatch-split runs, and stopped at the first failing configuration, so the vm_core configuration was run by hand afterwards on the same commit (`signoff run signoff/vm_core.toml`): SIGNOFF PASS, with DRC clean, LVS matching 72 devices and 21 ports, the planted layout fault caught by LVS, and the phase bench on the extracted core at 0.416, 1.111 and 1.550 deg rms phase error at tt, ss_cold and ff_hot (limit 3 deg). Its CPU-seconds were not recorded, because .ci/run then printed its times only on success; it now prints them on every exit. By the count of operating points (about 5,000, at 3 to 5 s each from scratch) and the enable transients (about 40 CPU-minutes a corner), CI takes roughly 20,000 CPU-seconds, over three times the 6,000 that a 2-core machine allows within CI's 120 minutes. On the final commit, a clean clone with an empty HOME ran the unit tests (84 passed), `make layout` and `signoff run signoff/vm_core.toml`: SIGNOFF PASS, with the phase bench on the extracted core at 0.400, 1.132 and 1.515 deg at tt, ss_cold and ff_hot. The phaser configuration was not rerun whole on the final commit, because it takes about 90 minutes. The run pinned to two cores (`taskset -c 0,1 bash .ci/run`) was not made, because at that count it cannot finish in 120 minutes. This is the open item cpu_budget in `signoff/pending`, and the operating-point note in `doc/failures/` records what was traced.
 
 The sign-off command `signoff` is a required tool and comes with the machine, as do ngspice 45, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `make check` runs `pytest`, draws vm_core (`make layout`, into `build/gds/`, never committed) and then runs `signoff run` whole on each configuration in `signoff/`: `phaser.toml` (every row of the specification, kind models) and `vm_core.toml` (the drawn core: DRC, LVS, extraction and the phase bench on its extracted netlist, kind analog). The last line that `signoff` prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is on the pending list, `signoff/pending`, which CI prints.
 
