@@ -12,6 +12,7 @@ Phaser enable bench: HBT VCE over the states, then wake-up and power-down in thr
 .include fixture.inc
 .include state_table.inc
 .include enable_saves.inc
+.include solver.inc
 .option method=gear reltol=1e-4
 
 .control

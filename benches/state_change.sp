@@ -12,6 +12,7 @@ Phaser state-change bench: every control line toggles through its level shifter 
 .include fixture.inc
 .include state_table.inc
 .include enable_saves.inc
+.include solver.inc
 .option method=gear reltol=1e-4
 
 .control

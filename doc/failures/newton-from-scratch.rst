@@ -53,10 +53,6 @@ overstress (see the note on hv devices above the supply on a state change). With
 setting only the vm_core and inter-block nets is enough (64 iterations), so the latches
 no longer stop Newton. Setting either group alone still fails.
 
-**Fix.** Not mended yet. A 1 Mohm load across the bias replica stack removed the NaN
-in the bias-alone deck, but plain Newton still failed and vb fell by 36 mV, so it was
-not kept. ``.option noopiter`` stays in the benches until plain Newton converges.
-
 **Options.** The phase bench at tt was run twice on one frozen copy of the schematic,
 as committed and with ``.option noopiter klu rshunt=1e12`` (runs
 build/signoff/s.sim.phase_s_base and s.sim.phase_s_klu, schematic):
@@ -81,4 +77,44 @@ p56_plain), so the failure builds up over a long run. With the vm_core schematic
 without KLU all 64 states ran (0.988 deg, 0.324 dB, 296 CPU-seconds, run
 build/signoff/newton.sim.pfull_plain), and with the extracted vm_core the phase bench
 as now committed runs all 64 states (0.979 deg, 0.311 dB, 318 CPU-seconds, run
-build/signoff/phaser.sim.phase). The benches keep ``.option noopiter`` alone.
+build/signoff/phaser.sim.phase). KLU stays off.
+
+**Attempt: operating points seeded from a stored solution.** A scratch copy of the
+phase bench at tt (extracted vm_core, the final circuit) solved state 0 once, wrote
+every node voltage (552 nodes, ``wrnodev``) and read them back as ``.nodeset`` lines,
+with ``noopiter`` off and ``itl1=300``. State 0 then converged by plain Newton in 12
+iterations. Any other state did not: the quads and control lines that change with the
+state start from the wrong side, an HBT's self-heating node turns NaN, and ngspice falls
+to the transient operating point. Keeping only the 380 nodes that move by less than
+20 mV over states 0, 1, 21 and 42 (or every node that moves by less than 0.9 V, at its
+mean) gave the same NaN on states 5 and 33. With the nodesets and gmin stepping left
+on as a fallback, four states took 2,238 iterations instead of 1,995. ngspice sets
+nodesets only when it reads the netlist, so a run cannot reseed each state from the
+one before, and the seeds were not kept.
+
+**Attempt: the gmin schedule.** Dynamic gmin stepping divides gmin by ``gminfactor``
+(10 by default) a step. On one state of the same copy: gminfactor 10, 500 iterations;
+5, 405; 3, 312; 2, 341; 1.5, 306; 3 with ``itl2=20`` or ``itl2=100``, 315 and 312; 3 with
+``rshunt=1e12``, 366. True gmin stepping (``gminsteps=5`` or ``10``) did not converge
+in 300 s, nor did source stepping alone. All 64 states of the phase bench at tt, one
+thread each, run side by side on a shared machine (scratch folders, not kept):
+
+=====================================  ===========  ===========================
+Options                                User CPU, s  Figures (post of the phase bench)
+=====================================  ===========  ===========================
+``noopiter`` (before)                  271          0.979397 deg, 0.310749 dB
+``noopiter gminfactor=3`` (now)        200          0.979397 deg, 0.310749 dB
+=====================================  ===========  ===========================
+
+Every figure of the phase bench agrees to the printed digits (monotonic steps 64,
+peak gain -13.0546 dB, gain spread 1.00457 dB), and the 832 complex responses differ
+by at most 1e-12 V. ``.option noopiter gminfactor=3`` is now in benches/solver.inc and
+is read by every whole-circuit bench and the vm_core block bench.
+
+**Fix.** Not mended. Plain Newton still fails from scratch; the gmin schedule takes
+about a quarter off each operating point, not the factor of three that the CPU budget
+needs. ``.option noopiter`` stays in the benches until plain Newton converges. Tried
+and not kept: a 1 Mohm load across the bias replica stack (it removed the NaN in the
+bias-alone deck, but plain Newton still failed and vb fell by 36 mV), KLU and
+seeded operating points (both above). The open item is ``cpu_budget`` in signoff/pending.
+
