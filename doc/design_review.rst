@@ -87,8 +87,12 @@ First cut
      - serious
      - Not mended. The causes were traced (the level-shifter latches, the vm_core
        HBTs' self-heating nodes and the bias replica stack; see the note on the
-       operating point), but plain Newton still fails. KLU and 1e12 ohm shunts take
-       about a fifth off with the same figures. Open item ``cpu_budget``.
+       operating point), but plain Newton still fails. KLU and 1e12 ohm shunts took
+       about a fifth off but KLU lost every operating point after state 45, and
+       operating points seeded from a stored solution converged only for the seed's
+       own state. Stepping gmin down by 3 instead of 10 takes about a quarter off
+       each operating point with the phase bench's figures unchanged, and is kept.
+       Open item ``cpu_budget``.
      - CPU-seconds printed by ``.ci/run``, in the README.
    * - ``collector_pole`` passed only with ideal DAC stand-ins on col_*; the real
        IDAC and the drawn core put the pole at 28 GHz at ff_hot (scratch run of the
@@ -108,8 +112,8 @@ First cut
      - Wake-up at phase states 0, 16 (the lowest code, Q pair at full current) and 8 at
        gain 7, worst reported;
        HBT VCE over all 64 phase and 8 gain states; power-down current over whole
-       tone periods and again after a tone-free wake and sleep cycle; tail clamps in
-       power-down. A faster vb follower settled vb but overstressed a quad HBT at
+       tone periods and again after a tone-free wake and sleep cycle; tail and
+       collector-node clamps in power-down. A faster vb follower settled vb but overstressed a quad HBT at
        wake-up, so it was reverted and vb's settling is an open item.
      - ``enable`` bench: ``settle_time``, ``hbt_vce``, ``powerdown_current``,
        ``supply_power``, and the printed ``bias_settle_ns`` and
@@ -117,7 +121,11 @@ First cut
    * - 3.86 to 3.99 V across sg13_hv devices at control edges.
      - serious
      - Level-shifter pull-downs switched at the source with charge cancellation;
-       a state-change bench toggles every control line.
+       a state-change bench toggles every control line. Not met: when the gain
+       lines switch, the gate drivers draw 1.5 pC from vg, vg and ct collapse and
+       the dump gates go 0.6 V below vss (3.91 V at tt); a 5 pF vg reservoir
+       brought that to 3.50 V but stalled vg at wake-up, and was not kept (note on
+       vg collapsing when the gain lines switch). Open row.
      - ``hv_overstress`` row on ``state_change``.
    * - gain_step_error 0.46 dB at tt; the gain stage bench used ideal loads.
      - serious
@@ -128,7 +136,10 @@ First cut
    * - Block benches held rows with ideal neighbours.
      - moderate
      - Each block bench loads its block with its next stage and drives it through
-       1 kohm with 100 ps edges.
+       1 kohm with 100 ps edges. The bias bench still kicked vg with 60 fC, one
+       small segment's gate charge; it now takes the 1.5 pC of a whole gain change,
+       and ``vg_loop_stability`` fails (open row, vg not back within 0.5% 20 ns
+       later at tt, scratch run of the committed bench).
      - Block rows at every corner.
    * - One 10% emitter-area draw per instance makes an Nx=7 against Nx=1 split
        14% sigma.

@@ -61,6 +61,13 @@ xhelp_clamp help_top window_b vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p a
 * from the same edge.
 xtail_clamp_i tail_i powerdown vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sinks the switches' gate charge
 xtail_clamp_q tail_q powerdown vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sinks the switches' gate charge
+* The collector nodes float in power-down too, and the complement cascodes' gates pull
+* them to -0.2 to -0.4 V through the switches that are on. A small switch on each holds
+* it at vss; its drain costs about 0.1 GHz of the quads' pole at ss_cold.
+xcol_clamp_ip col_ip powerdown vss vss sg13_hv_nmos w=0.35u l=0.6u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
+xcol_clamp_in col_in powerdown vss vss sg13_hv_nmos w=0.35u l=0.6u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
+xcol_clamp_qp col_qp powerdown vss vss sg13_hv_nmos w=0.35u l=0.6u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
+xcol_clamp_qn col_qn powerdown vss vss sg13_hv_nmos w=0.35u l=0.6u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
 
 * TAIL DAC
 * The steering pair is the cascode: its gate goes to vcasc or to vss, so every sink of both

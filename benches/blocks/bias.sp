@@ -38,8 +38,11 @@ cload_vql vql 0 0.5p
 cload_vg vg 0 0.6p
 rload_vqh vqh 0 300k
 
-* gain-stage gate kick at 25 ns: 60 fC out of vg
-ikick vg 0 pulse(0 60u 25n 100p 100p 1n 100n)
+* Gain-stage gate kick: off in the wake-up run; in the second run 1.5 pC leaves vg in
+* 1 ns, 45 ns after en rises. That is the charge that the gain stage's gate drivers draw
+* from vg when all seven segments switch (1.52 pC at tt, gain stage alone with vg held
+* by an ideal source and the gain lines switched in 100 ps; a scratch bench, not kept).
+ikick vg 0 pulse(0 0 50n 100p 100p 1n 200n)
 
 * held tails and collector nodes
 vtail_i tail_i 0 0.45
@@ -70,14 +73,13 @@ meas tran iref_a find i(viref) at=33n
 meas tran tail_i_a find i(vtail_i) at=33n
 meas tran powerdown_a avg i(vsupply) from=2n to=4.5n
 meas tran enabled_a avg i(vsupply) from=30n to=33n
-meas tran vg_low min v(vg) from=25n to=30n
 meas tran rails_off_v max v(vqh) from=45n to=50n
 
 let window = (time gt t_start) * (time lt t_final)
 let bad_vb = (abs(v(vb) - vb_v) gt 0.01 * vb_v) * window * time
 let bad_vqh = (abs(v(vqh) - vqh_v) gt 0.01 * vqh_v) * window * time
 let bad_vql = (abs(v(vql) - vql_v) gt 0.01 * vql_v) * window * time
-let bad_vg = (abs(v(vg) - vg_v) gt 0.01 * vg_v) * window * (time lt 25n) * time
+let bad_vg = (abs(v(vg) - vg_v) gt 0.01 * vg_v) * window * time
 let bad_iref = (abs(i(viref) - iref_a) gt 0.01 * abs(iref_a)) * window * time
 let bad_tail = (abs(i(vtail_i) - tail_i_a) gt 0.01 * abs(tail_i_a)) * window * time
 let settle_vb = (vecmax(bad_vb) - t_start) * 1e9
@@ -94,20 +96,12 @@ end
 if settle_vg gt rails_settle
   let rails_settle = settle_vg
 end
-let after_kick = (time gt 26.1n) * (time lt t_final)
-let bad_kick = (abs(v(vg) - vg_v) gt 0.005 * vg_v) * after_kick * time
-let kick_settle = (vecmax(bad_kick) - 26.1n) * 1e9
-if kick_settle lt 0
-  let kick_settle = 0
-end
-let overshoot = vecmax((v(vg) - vg_v) * after_kick) * 1e3
 let iref_settle = (vecmax(bad_iref) - t_start) * 1e9
 let tail_settle = (vecmax(bad_tail) - t_start) * 1e9
 let iref_ua = iref_a * 1e6
 let tail_i_ua = -tail_i_a * 1e6
 let powerdown_ua = -powerdown_a * 1e6
 let enabled_ma = -enabled_a * 1e3
-let vg_dip_mv = (vg_v - vg_low) * 1e3
 
 echo "vb_v = $&vb_v"
 echo "vqh_v = $&vqh_v"
@@ -124,11 +118,32 @@ echo "vg_settle_ns = $&settle_vg"
 echo "rails_settle_ns = $&rails_settle"
 echo "iref_settle_ns = $&iref_settle"
 echo "tail_settle_ns = $&tail_settle"
-echo "vg_kick_dip_mv = $&vg_dip_mv"
-echo "vg_kick_settle_ns = $&kick_settle"
-echo "vg_kick_overshoot_mv = $&overshoot"
 echo "rails_off_v = $&rails_off_v"
 echo "powerdown_current_ua = $&powerdown_ua"
 echo "enabled_current_ma = $&enabled_ma"
+
+* KICK RUN
+* en held high from 5 ns, the kick at 50 ns, vg judged against its level just before it
+let vddd_level = @vlogic[dc]
+alter @venable[pulse] = [ 0 $&vddd_level 5n 100p 100p 90n 200n ]
+alter @ikick[pulse] = [ 0 1.5m 50n 100p 100p 1n 200n ]
+tran 10p 70n
+meas tran vg_before find v(vg) at=49.9n
+meas tran vg_low min v(vg) from=50n to=60n
+let after_kick = time gt 51.1n
+let bad_kick = (abs(v(vg) - vg_before) gt 0.005 * vg_before) * after_kick * time
+let kick_settle = (vecmax(bad_kick) - 51.1n) * 1e9
+if kick_settle lt 0
+  let kick_settle = 0
+end
+if vecmax(bad_kick) ge 69.9n
+  echo "kick run: vg not back within 0.5% by the end of the run"
+  let kick_settle = 1000
+end
+let overshoot = vecmax((v(vg) - vg_before) * after_kick) * 1e3
+let vg_dip_mv = (vg_before - vg_low) * 1e3
+echo "vg_kick_dip_mv = $&vg_dip_mv"
+echo "vg_kick_settle_ns = $&kick_settle"
+echo "vg_kick_overshoot_mv = $&overshoot"
 .endc
 .end

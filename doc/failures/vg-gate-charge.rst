@@ -1,0 +1,41 @@
+vg collapses when the gain lines switch
+======================================
+
+**Failed.** In the state-change bench (all 18 control lines switch from state 0 at
+maximum gain to state 48 at minimum gain at 1 ns and back at 4 ns) vg falls from 2.79 V
+to 1.74 V within 1 ns of the first switch and is still 1.33 V at the end of the 7 ns
+run; ct, the centre tap that the gain stage's sources and the quads' collectors share,
+follows it from 1.95 V down to 0.45 V. The gain stage's dump gates are pulled to
+-0.6 V at the same time, which is the 3.91 V peak of the hv_overstress row at tt
+(a scratch configuration of the committed circuit at tt, blocks from their schematics
+around the extracted vm_core; scratch runs are not kept).
+
+**Cause.** The gain stage's gate drivers run from vg. When every segment switches, the
+lines that go high draw 1.52 pC from vg (gain stage alone at tt with vg held by an ideal
+source and the seven gain lines switched in 100 ps, a scratch bench). vg is a flipped
+voltage follower whose mirror diode keeps the loop gain at two for phase margin, so its
+pass device can add only about twice the 40 uA sink current while vg is low: the charge
+comes back in tens of ns. The bias block bench judged vg_loop_stability with a 60 fC kick,
+about one small segment's gate charge, so the row passed (2.5 to 3.2 ns in the CI run of commit
+573cf7a) on a stand-in twenty-five times too small. The dump devices' gate-to-well capacitance (their wells sit
+on ct) then drags the dump gates below vss as ct falls, faster than the gate drivers'
+PMOS, now working from the sagging vg, can follow.
+
+**The bench now.** The bias block bench runs a second transient with en held high and
+the whole 1.5 pC taken from vg in 1 ns, 45 ns after wake-up, and judges vg against its
+level just before the kick. At tt vg dips 2.5 V into the bench's 0.6 pF stand-in load
+and is not back within 0.5% by the end of the 20 ns after the kick
+(scratch run of the committed bench at tt, schematic): vg_kick_settle_ns is printed as
+1000 with a line saying so, and the row vg_loop_stability stands in signoff/pending.
+
+**Tried and not kept.** A 5 pF MIM from vg to vss (58 um square) took the state-change
+peak at tt from 3.91 V to 3.50 V and held vg within 0.5 V (scratch
+run at tt, the capacitor in a copy of the gain stage). But at
+wake-up the follower charges vg at about 0.1 mA only (0.67 V on 5.6 pF in 28 ns), so in the bias block bench vg was
+0.67 V at 33 ns instead of 2.79 V (scratch run
+at tt, the capacitor in a copy of bias).
+
+**Next.** A vg buffer that can source about 1 mA for a few ns at its present quiescent
+current (a class-AB pass device or a separate driver rail for the gate lines with its own
+reservoir capacitor, charged in power-down), or gate lines that swing between vg and the
+source level ct instead of vss, which needs about a third of the charge.

@@ -35,6 +35,22 @@ It uses dual-ellipse vector summation. An RC polyphase filter splits the differe
 
 The phase word k (0 to 63) selects row k of `tables/phase_states.csv`, which gives the IDAC code and the four quad polarities. The gain word g (0 to 7) gives 1 dB steps below maximum gain: gsw[k] is 1 for k < g, so gain state g dumps segments 0 to g − 1. Every control line is static between state changes; the level shifters take about 0.6 ns (tt) to 0.8 ns (ss_cold) from a logic edge to the 3.3 V line.
 
+## Decoder
+
+`rtl/decoder.sv` turns the phase and gain words into the control lines above. On the rising edge of load it latches phase[5:0] and gain[2:0] and drives registered idac[6:0], mi, mq, ai, aq and gsw[6:0] from the state table. rst_n is asynchronous and gives phase state 0 at maximum gain. The table is compiled into `rtl/decoder_rom.svh` by `tools/make_decoder_rom.py`, which reads `tables/`. Loads may come every 10 ns.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| load | in | 1 | rising edge latches the words (the only clock, 100 MHz at most) |
+| rst_n | in | 1 | asynchronous reset, active low |
+| phase | in | 6 | phase state 0 to 63 |
+| gain | in | 3 | gain state 0 (maximum) to 7 |
+| idac, mi, mq, ai, aq, gsw | out | 7, 1, 1, 1, 1, 7 | to the level shifters of the phaser |
+
+The decoder bench (`benches/decoder/`) runs in Icarus and checks all 512 words in order, again shuffled with idle gaps and 16 resets in between, against words built from the same tables in Python, and counts unknown output bits after every reset. The flow bench (`benches/flow/`, `flow/decoder/`) takes the decoder through the kit's stock OpenROAD flow at 10 ns with the slow and fast Liberty corners and a 5% derate. Its figures are in the results table. A scratch run of the flow bench on the committed files gave 174 standard cells (18 registers) on a 14,138 um2 die, with 2,279 um2 of cells.
+
+The decoder is not yet inside an analog run: the analog benches drive the level shifters' logic inputs from sources through 1 kohm with 100 ps edges.
+
 ## Results
 
 The figures below come from the CI run named under the table, at the three corners of the specification: tt (3.3 V, 27 °C), ss_cold (3.135 V, −40 °C) and ff_hot (3.465 V, 85 °C). vm_core is drawn, and every bench simulates its extracted netlist (capacitance only); the other blocks are schematics with junction areas and wire estimates. Each row's last column says which netlist the sign-off run marked. The mismatch row is the worst of 30 fixed-seed samples at tt, with its mean and standard deviation under the table. A row that is not met is listed in `signoff/pending` with its reason.
@@ -117,10 +133,13 @@ Longer runs are make targets outside CI: `make paths` and `make table` rebuild t
 |---|---|
 | `spice/` | one hand-written subcircuit per block, the lumped transformers and the top level `phaser` |
 | `layout/` | the KLayout script that draws vm_core from the kit's PCells, and its plot |
+| `rtl/` | the SystemVerilog decoder and its generated ROM |
+| `flow/` | the decoder's configuration and constraints for the stock OpenROAD flow |
 | `benches/` | ngspice decks of the benches (phase, sweep, gain, mismatch, enable, state change), the shared fixture and solver options, and the generated state table and save list |
 | `benches/blocks/` | one bench per block, with its real neighbours around it |
+| `benches/decoder/`, `benches/flow/` | the decoder's Icarus testbench and the command benches that run it and the flow |
 | `phaser/` | Python: the figures' definitions, the readers of ngspice output, the state-table selection and the benches' post-processing |
-| `tools/` | generators of the state table, the path responses, the save list and the crossings configuration; the results table, plots and the mismatch split |
+| `tools/` | generators of the state table, the decoder ROM, the path responses, the save list and the crossings configuration; the results table, plots and the mismatch split |
 | `tables/` | generated path responses and state tables |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests of the Python code, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
