@@ -218,3 +218,43 @@ the transistors). The runs and their figures are in the crossings note. No block
 stopped working. The collector pole missed by 0.14 GHz at slow transistors with fast
 passives on commit 573cf7a, and the 4% higher IDAC reference that ss_cold needed
 mends it (35.9 GHz). No crossing was added as a row.
+
+Decoder
+-------
+
+The decoder is small (18 registers), so its risks are in how it meets the analog
+side rather than in its logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Risk
+     - Severity
+     - Handling
+     - Run that covers it
+   * - A glitch on a control line toggles a level shifter and every hv line behind
+       it.
+     - serious
+     - The table is looked up ahead of the output registers, so each line changes
+       once per load.
+     - Decoder bench (outputs checked before the edge, after it and with the inputs
+       moved while load is high).
+   * - An unknown output after reset leaves a level shifter's latch undefined.
+     - serious
+     - Asynchronous reset to phase state 0 at maximum gain; every reset is checked
+       with load low.
+     - ``decoder_reset`` row.
+   * - The ROM drifts from the state table that the analog benches use.
+     - serious
+     - The ROM is generated from ``tables/``, and a unit test compares the committed
+       file with the generator's output. The bench's expected words come from the
+       same tables through the Python reader.
+     - ``decoder_bench`` row; planted fault (two polarity bits swapped in one state,
+       48 failures).
+   * - rst_n released close to a load edge.
+     - moderate
+     - Recovery is timed against load with a 3 ns budget; removal is declared a
+       false path, so rst_n must not be released within a load edge. The datasheet
+       must say so.
+     - Flow bench, setup and hold at the slow and fast corners with a 5% derate.

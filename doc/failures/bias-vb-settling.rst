@@ -43,3 +43,14 @@ faster vb no longer held back. A tone-free wake and sleep run of the enable benc
 ff_hot gave 1.534 V with the 200 uA follower and 1.448 V with the 40 uA one (scratch
 runs build/signoff/kA.sim.cyc and kC.sim.cyc, extracted vm_core). The follower is back
 at 40 uA, and vb's slow settling is an open item until the wake-up order is reworked.
+
+**Second attempt, not kept.** An 80 uA follower (sink and follower both doubled, the
+follower at the replica's density) was run in the enable bench at tt (a scratch
+configuration of the committed circuit with the collector-node clamps, extracted
+vm_core, scratch run not kept). It did not move the printed bias settle time, 20.7 ns
+after en rises, the end of the enabled window. In all three wake-ups vb was still 12 to
+13 mV below the final value of its reference run at the falling edge, and the IDAC's
+vcasc 11 to 13 mV above it, so the last 1% of both is not set by the follower's gm.
+The settle time of the output was 12.4 ns (phase state 8 at gain 7) and the highest HBT
+VCE 1.25 V. The follower stays at 40 uA. What holds vb and vcasc off their final values
+for tens of ns was not found.
