@@ -92,7 +92,7 @@ First cut
        operating points seeded from a stored solution converged only for the seed's
        own state. Stepping gmin down by 3 instead of 10 takes about a quarter off
        each operating point with the phase bench's figures unchanged, and is kept.
-       Open item ``cpu_budget``.
+       The CI run of commit ad870b1 took 20,596 CPU-seconds. Open item ``cpu_budget``.
      - CPU-seconds printed by ``.ci/run``, in the README.
    * - ``collector_pole`` passed only with ideal DAC stand-ins on col_*; the real
        IDAC and the drawn core put the pole at 28 GHz at ff_hot (scratch run of the

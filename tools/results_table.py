@@ -10,6 +10,15 @@ from pathlib import Path
 import numpy as np
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+# Benches that hold the drawn vm_core (its extracted netlist, the other blocks as
+# schematics), and the logic benches; signoff marks these rows "schematic" or
+# "configured" because the other blocks are not drawn
+NETLIST_OF_BENCH = {
+    **{bench: "extracted core" for bench in
+       ("phase", "sweep", "gain", "mismatch", "enable", "state_change", "vm_core_blk")},
+    "decoder": "RTL",
+    "flow": "routed",
+}
 START = "<!-- results start -->"
 END = "<!-- results end -->"
 
@@ -51,14 +60,16 @@ def statistics(samples, units):
     return lines
 
 
-def markdown(table, samples, units, kinds, limits, label):
+def markdown(table, samples, units, kinds, limits, label, benches=None):
+    benches = benches or {}
     rows = sorted({name for name, _ in table}, key=lambda name: list(limits).index(name)
                   if name in limits else len(limits))
     lines = [f"| Row | Limit | {' | '.join(CORNERS)} | Unit | Netlist |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for name in rows:
         cells = [f"{table[(name, corner)]:.4g}" if (name, corner) in table else "" for corner in CORNERS]
-        lines.append(f"| {name} | {limits.get(name, '')} | {' | '.join(cells)} | {units[name]} | {kinds[name]} |")
+        netlist = NETLIST_OF_BENCH.get(benches.get(name), kinds[name])
+        lines.append(f"| {name} | {limits.get(name, '')} | {' | '.join(cells)} | {units[name]} | {netlist} |")
     lines.append("")
     lines += statistics(samples, units)
     lines.append(f"Figures from {label}.")
@@ -70,7 +81,9 @@ def read_limits(path):
         data = tomllib.load(handle)
     limits = {}
     lower_is_worse = set()
+    benches = {}
     for spec in data.get("spec", []):
+        benches[spec["name"]] = spec["figure"].split(".")[0]
         if "min" in spec:
             lower_is_worse.add(spec["name"])
         bound = []
@@ -79,7 +92,7 @@ def read_limits(path):
         if "max" in spec:
             bound.append(f"<= {spec['max']:g}")
         limits[spec["name"]] = " ".join(bound) + (" (stretch)" if spec.get("stretch") else "")
-    return limits, lower_is_worse
+    return limits, lower_is_worse, benches
 
 
 def main():
@@ -89,10 +102,11 @@ def main():
     parser.add_argument("--update", type=Path, help="replace the marked block of this file")
     args = parser.parse_args()
     root = Path(__file__).resolve().parent.parent
-    limits, lower = read_limits(root / "signoff" / "phaser.limits.toml")
-    own_limits, own_lower = read_limits(root / "signoff" / "phaser.toml")
+    limits, lower, benches = read_limits(root / "signoff" / "phaser.limits.toml")
+    own_limits, own_lower, own_benches = read_limits(root / "signoff" / "phaser.toml")
     limits.update(own_limits)
-    text = markdown(*read_values(args.values, lower | own_lower), limits, args.label)
+    benches.update(own_benches)
+    text = markdown(*read_values(args.values, lower | own_lower), limits, args.label, benches)
     if args.update:
         document = args.update.read_text()
         if START not in document or END not in document:

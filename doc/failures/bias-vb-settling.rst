@@ -47,10 +47,11 @@ at 40 uA, and vb's slow settling is an open item until the wake-up order is rewo
 **Second attempt, not kept.** An 80 uA follower (sink and follower both doubled, the
 follower at the replica's density) was run in the enable bench at tt (a scratch
 configuration of the committed circuit with the collector-node clamps, extracted
-vm_core, scratch run not kept). It did not move the printed bias settle time, 20.7 ns
-after en rises, the end of the enabled window. In all three wake-ups vb was still 12 to
-13 mV below the final value of its reference run at the falling edge, and the IDAC's
-vcasc 11 to 13 mV above it, so the last 1% of both is not set by the follower's gm.
-The settle time of the output was 12.4 ns (phase state 8 at gain 7) and the highest HBT
-VCE 1.25 V. The follower stays at 40 uA. What holds vb and vcasc off their final values
-for tens of ns was not found.
+vm_core, scratch run not kept). At the falling edge, 20.6 ns after en rises, vb was
+12 to 13 mV below the final value of its reference run and the IDAC's vcasc 11 to 13 mV
+above it, against 63 mV and 37 to 39 mV with the 40 uA follower in the CI run of commit
+ad870b1. Neither is within the 10 mV that the printed bias settle time asks, so that
+figure stays at the end of the window (20.7 ns) either way. The output's settle time
+rose from 10.4 to 12.4 ns for phase state 8 at gain 7, and the highest HBT VCE at tt
+was 1.25 V; ff_hot, where the 200 uA follower overstressed a quad, was not run. The
+follower stays at 40 uA.

@@ -35,6 +35,11 @@ wake-up the follower charges vg at about 0.1 mA only (0.67 V on 5.6 pF in 28 ns)
 0.67 V at 33 ns instead of 2.79 V (scratch run
 at tt, the capacitor in a copy of bias).
 
+With the mirror diode switched out for good, so that the whole pass device follows
+the loop, vg still dipped 2.3 V under the 1.5 pC kick, came back within 0.5% only after
+18 ns with 350 mV of overshoot, and settled 60 mV higher (scratch run of the bias block
+bench at tt, a copy of bias with the diode's switch held off).
+
 **Next.** A vg buffer that can source about 1 mA for a few ns at its present quiescent
 current (a class-AB pass device or a separate driver rail for the gate lines with its own
 reservoir capacitor, charged in power-down), or gate lines that swing between vg and the

@@ -47,64 +47,71 @@ The phase word k (0 to 63) selects row k of `tables/phase_states.csv`, which giv
 | gain | in | 3 | gain state 0 (maximum) to 7 |
 | idac, mi, mq, ai, aq, gsw | out | 7, 1, 1, 1, 1, 7 | to the level shifters of the phaser |
 
-The decoder bench (`benches/decoder/`) runs in Icarus and checks all 512 words in order, again shuffled with idle gaps and 16 resets in between, against words built from the same tables in Python, and counts unknown output bits after every reset. The flow bench (`benches/flow/`, `flow/decoder/`) takes the decoder through the kit's stock OpenROAD flow at 10 ns with the slow and fast Liberty corners and a 5% derate. Its figures are in the results table. A scratch run of the flow bench on the committed files gave 174 standard cells (18 registers) on a 14,138 um2 die, with 2,279 um2 of cells.
+The decoder bench (`benches/decoder/`) runs in Icarus and checks all 512 words in order, again shuffled with idle gaps and 16 resets in between, against words built from the same tables in Python, and counts unknown output bits after every reset. The flow bench (`benches/flow/`, `flow/decoder/`) takes the decoder through the kit's stock OpenROAD flow at 10 ns with the slow and fast Liberty corners and a 5% derate. Its figures are in the results table. In the same CI run the routed decoder has 174 standard cells (18 registers) and 2,279 um2 of cells on a 14,138 um2 die.
 
 The decoder is not yet inside an analog run: the analog benches drive the level shifters' logic inputs from sources through 1 kohm with 100 ps edges.
 
 ## Results
 
-The figures below come from the CI run named under the table, at the three corners of the specification: tt (3.3 V, 27 °C), ss_cold (3.135 V, −40 °C) and ff_hot (3.465 V, 85 °C). vm_core is drawn, and every bench simulates its extracted netlist (capacitance only); the other blocks are schematics with junction areas and wire estimates. Each row's last column says which netlist the sign-off run marked. The mismatch row is the worst of 30 fixed-seed samples at tt, with its mean and standard deviation under the table. A row that is not met is listed in `signoff/pending` with its reason.
+The figures below come from the CI run named under the table, at the three corners of the specification: tt (3.3 V, 27 °C), ss_cold (3.135 V, −40 °C) and ff_hot (3.465 V, 85 °C). vm_core is drawn, and every bench simulates its extracted netlist (capacitance only); the other blocks are schematics with junction areas and wire estimates. The last column says what a row's bench simulates: "extracted core" where it holds the drawn vm_core (the other blocks from their schematics), "schematic" for a block bench without it, RTL for the decoder bench and routed for the flow. signoff itself marks every analog row "schematic", because the other blocks are not drawn. The mismatch row is the worst of 30 fixed-seed samples at tt, with its mean and standard deviation under the table. A row that is not met is listed in `signoff/pending` with its reason.
 
 <!-- results start -->
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| rms_phase_error | <= 3 | 0.4159 | 1.111 | 1.55 | deg | extracted core |
-| rms_gain_error | <= 0.6 | 0.3684 | 0.3391 | 0.4083 | dB | extracted core |
-| gain_step_error | <= 0.5 | 0.1302 | 0.1915 | 0.08203 | dB | extracted core |
-| mismatch_rms_phase_error | <= 4 | 1.647 |  |  | deg | extracted core |
-| settle_time | <= 20 | 10.43 | 12.3 | 8.357 | ns | extracted core |
-| powerdown_current | <= 2 | 0.002621 | 0.01254 | 0.003813 | uA | extracted core |
-| hbt_vce | <= 1.5 | 1.247 | 1.017 | 1.534 | V | extracted core |
-| supply_power | <= 10 | 9.497 |  |  | mW | extracted core |
-| function_sweep | <= 3 | 0.4332 |  |  | deg | extracted core |
+| rms_phase_error | <= 3 | 0.3995 | 1.132 | 1.515 | deg | extracted core |
+| rms_gain_error | <= 0.6 | 0.3602 | 0.3317 | 0.4006 | dB | extracted core |
+| gain_step_error | <= 0.5 | 0.1346 | 0.197 | 0.07993 | dB | extracted core |
+| mismatch_rms_phase_error | <= 4 | 1.607 |  |  | deg | extracted core |
+| settle_time | <= 20 | 11.18 | 13.7 | 10.84 | ns | extracted core |
+| powerdown_current | <= 2 | 0.007418 | 0.01374 | 0.01737 | uA | extracted core |
+| hbt_vce | <= 1.5 | 1.372 | 1.237 | 1.46 | V | extracted core |
+| supply_power | <= 10 | 9.499 |  |  | mW | extracted core |
+| function_sweep | <= 3 | 0.4201 |  |  | deg | extracted core |
 | function_monotonic | >= 64 | 64 | 64 | 64 | steps | extracted core |
-| rms_phase_error_typical | <= 1.5 (stretch) | 0.4159 |  |  | deg | extracted core |
-| peak_gain | >= -12 (stretch) | -13.1 | -13.62 | -11.75 | dB | extracted core |
-| hv_overstress | <= 3.465 | 3.905 | 3.803 | 4.074 | V | extracted core |
-| collector_current_constant | <= 1 | 0.5199 | 0.4002 | 0.7004 | % | extracted core |
-| hbt_headroom | >= 0.4 | 0.5726 | 0.522 | 0.6231 | V | extracted core |
-| idac_sink_saturation | >= 0.02 | 0.08137 | 0.07376 | 0.07503 | V | schematic |
-| collector_pole | >= 35 | 36.26 | 34.95 | 40.47 | GHz | extracted core |
+| decoder_bench | <= 0 | 0 |  |  | mismatches | RTL |
+| decoder_reset | <= 0 | 0 |  |  | bits | RTL |
+| flow_setup_slack | >= 0 | 5.492 |  |  | ns | routed |
+| flow_hold_slack | >= 0 | 0.1817 |  |  | ns | routed |
+| flow_violations | <= 0 | 0 |  |  | violations | routed |
+| rms_phase_error_typical | <= 1.5 (stretch) | 0.3995 |  |  | deg | extracted core |
+| peak_gain | >= -12 (stretch) | -12.69 | -13.2 | -11.36 | dB | extracted core |
+| hv_overstress | <= 3.465 | 3.907 | 3.803 | 4.076 | V | extracted core |
+| collector_current_constant | <= 1 | 0.5849 | 0.4232 | 0.7714 | % | extracted core |
+| hbt_headroom | >= 0.4 | 0.5801 | 0.5303 | 0.629 | V | extracted core |
+| idac_sink_saturation | >= 0.02 | 0.08328 | 0.07613 | 0.07519 | V | schematic |
+| collector_pole | >= 35 | 37.31 | 35.94 | 41.65 | GHz | extracted core |
 | level_shifter_delay | <= 1000 | 720.8 | 989.6 | 622.6 | ps | schematic |
 | pol_drive_settle | <= 1000 | 393.1 | 365.8 | 420.3 | ps | schematic |
-| vg_loop_startup | <= 20 | 13.25 | 12.31 | 12.34 | ns | schematic |
-| vg_loop_stability | <= 5 | 2.485 | 2.695 | 3.185 | ns | schematic |
+| vg_loop_startup | <= 20 | 8.376 | 12.95 | 6.423 | ns | schematic |
+| vg_loop_stability | <= 5 | 1000 | 1000 | 17.57 | ns | schematic |
 | gain_stage_step_error | <= 0.5 | 0.0993 | 0.1123 | 0.1179 | dB | schematic |
 
-mismatch_rms_phase_error at tt over 30 samples: worst 1.647, mean 0.9439, standard deviation 0.3462 deg.
-Figures from the CI run (.ci/run in a clean clone with an empty HOME) of commit 573cf7a.
+mismatch_rms_phase_error at tt over 30 samples: worst 1.607, mean 0.8645, standard deviation 0.307 deg.
+Figures from the CI run (.ci/run in a clean clone with an empty HOME) of commit ad870b1.
 <!-- results end -->
 
-Two rows missed in that run, and both were mended after it; the CI run that follows this commit judges them again:
+Every row is met at every corner in that run except the ones listed in `signoff/pending`, which CI prints:
 
-- hbt_vce at ff_hot (1.534 V against 1.5 V), about 4 ns after en rises. A faster vb follower, added in that commit, let vg and the interstage centre tap rise ahead of the quad rails. The follower is back at 40 uA, and a tone-free wake and sleep run of the enable bench at ff_hot now gives 1.448 V (scratch run build/signoff/kF.sim.cyc, extracted core, final circuit), at 9.49 mW supply power at tt in the same run. A wake-up of phase state 0 with the tone on the final circuit settles in 11.2, 11.4 and 10.8 ns at tt, ss_cold and ff_hot, with 1.448 V the highest HBT collector-emitter voltage at ff_hot (scratch run build/signoff/wk.sim.wake, extracted core). vb now settles late again, an open item (vb_settling).
-- collector_pole at ss_cold (34.95 GHz against 35 GHz). The IDAC reference went up by 4%, and the collector-node section of the vm_core block bench now gives 36.05 GHz at ss_cold (scratch run build/signoff/pF.sim.pole, extracted core, final circuit).
+- hv_overstress, 3.91, 3.80 and 4.08 V against 3.465 V. When the gain lines switch, the gain stage's gate drivers draw 1.5 pC from vg, vg and the interstage centre tap collapse, and the dump gates are pulled 0.6 V below vss. The level shifters, pol_drive and the IDAC also leave the rails by up to 0.2 V at ff_hot, where the limit equals vdd.
+- vg_loop_stability. The bias bench now takes that 1.5 pC from vg (it took 60 fC before), and vg does not come back within 0.5% by the end of the 20 ns after the kick at tt and ss_cold (printed as 1000 ns); it takes 17.6 ns at ff_hot.
+- peak_gain, a stretch row, is met at ff_hot only.
 
 The benches also print figures that no row holds, from the same CI run (extracted core):
 
 | Figure | Bench | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| 64-state mean gain spread over 25 to 31 GHz | phase | 1.00 | 1.79 | 1.75 | dB |
-| phase spread over the 8 gain states, worst phase state | gain | 0.83 | 0.96 | 0.86 | deg |
-| settle time, phase state 0 / 16 / 8 at gain 7 | enable | 10.4 / 10.4 / 10.4 | 12.2 / 12.2 / 12.3 | 8.4 / 8.3 / 8.4 | ns |
-| power-down current after a wake and sleep cycle | enable | 0.0026 | 0.013 | 0.0031 | uA |
-| largest reverse emitter-base voltage of any HBT | enable | 0.31 | 0.30 | 0.30 | V |
-| largest voltage across an sg13_hv device at the en edges | enable | 3.69 | 3.52 | 3.79 | V |
-| lowest tail voltage after en falls | enable | -0.096 | -0.084 | -0.097 | V |
-| collector-node capacitance | vm_core_blk | 66.5 | 71.2 | 60.9 | fF |
-| auxiliary weight, inverted over in phase (ideal 0.75) | vm_core_blk | 0.744 | 0.743 | 0.746 | |
+| 64-state mean gain spread over 25 to 31 GHz | phase | 1.04 | 1.78 | 1.80 | dB |
+| phase spread over the 8 gain states, worst phase state | gain | 0.82 | 0.94 | 0.87 | deg |
+| settle time, phase state 0 / 16 / 8 at gain 7 | enable | 11.2 / 11.2 / 10.4 | 11.4 / 11.4 / 13.7 | 10.8 / 10.8 / 10.3 | ns |
+| power-down current after a wake and sleep cycle | enable | 0.0074 | 0.014 | 0.017 | uA |
+| largest reverse emitter-base voltage of any HBT | enable | 0.31 | 0.30 | 0.31 | V |
+| largest voltage across an sg13_hv device at the en edges | enable | 3.57 | 3.44 | 3.71 | V |
+| lowest tail voltage after en falls | enable | -0.096 | -0.085 | -0.098 | V |
+| last bias rail within 10 mV of its final value, after en rises | enable | 20.7 | 20.7 | 20.7 | ns |
+| collector-node capacitance | vm_core_blk | 66.3 | 71.0 | 60.7 | fF |
+| auxiliary weight, inverted over in phase (ideal 0.75) | vm_core_blk | 0.744 | 0.743 | 0.745 | |
 
-The lowest HBT collector-emitter voltage over the enabled operating points that the enable bench prints (down to -0.24 V at ss_cold) belongs to the pair of a path with no tail current, whose tail floats a little above its collectors; the conducting devices are judged by hbt_headroom. Its bias settling figure read the whole enabled window in that run, because it then included the floating tail of the path with no current; it now reads the bias rails alone. The largest hv device voltage at control edges (state_change, up to 4.07 V at ff_hot) and at the en edges are open items in `signoff/pending`.
+The lowest HBT collector-emitter voltage over the enabled operating points that the enable bench prints (down to -0.23 V at ss_cold) belongs to the pair of a path with no tail current, whose tail floats a little above its collectors; the conducting devices are judged by hbt_headroom. The bias settle figure reads the whole enabled window at every corner, because vb is still 50 to 80 mV below its final value and the IDAC's vcasc 35 to 41 mV above it when en falls (open item vb_settling).
 
 ![Phase error and gain of the 64 states at tt](doc/plots/phase_states_tt.png)
 
@@ -121,7 +128,7 @@ make sweep        # installs what is needed, sweeps all 64 x 8 states at tt and 
 bash .ci/run      # installs what is needed, runs the unit tests and the whole sign-off
 ```
 
-That CI run (commit 573cf7a) took 5,410 s of wall time on 8 cores, on a machine shared with the crossings and mismatch-split runs, and stopped at the first failing configuration, so the vm_core configuration was run by hand afterwards on the same commit (`signoff run signoff/vm_core.toml`): SIGNOFF PASS, with DRC clean, LVS matching 72 devices and 21 ports, the planted layout fault caught by LVS, and the phase bench on the extracted core at 0.416, 1.111 and 1.550 deg rms phase error at tt, ss_cold and ff_hot (limit 3 deg). Its CPU-seconds were not recorded, because .ci/run then printed its times only on success; it now prints them on every exit. By the count of operating points (about 5,000, at 3 to 5 s each from scratch) and the enable transients (about 40 CPU-minutes a corner), CI takes roughly 20,000 CPU-seconds, over three times the 6,000 that a 2-core machine allows within CI's 120 minutes. On the final commit, a clean clone with an empty HOME ran the unit tests (84 passed), `make layout` and `signoff run signoff/vm_core.toml`: SIGNOFF PASS, with the phase bench on the extracted core at 0.400, 1.132 and 1.515 deg at tt, ss_cold and ff_hot. The phaser configuration was not rerun whole on the final commit, because it takes about 90 minutes. The run pinned to two cores (`taskset -c 0,1 bash .ci/run`) was not made, because at that count it cannot finish in 120 minutes. This is the open item cpu_budget in `signoff/pending`, and the operating-point note in `doc/failures/` records what was traced.
+The CI run named under the results table (commit ad870b1, a clean clone with an empty HOME) ended with SIGNOFF OPEN for the phaser configuration and SIGNOFF PASS for vm_core (DRC clean, LVS matching, the planted layout fault caught, phase bench on the extracted core at 0.40, 1.13 and 1.52 deg), and exit 0. It took 3,214 s of wall time on 8 cores, part of it shared with scratch runs, and 20,596 CPU-seconds (user plus system of every child, as .ci/run prints them). That is over three times the 6,000 CPU-seconds that would let CI finish within its 120 minutes on a 2-core machine: at that count a 2-core run would take about 10,300 s, so the run pinned to two cores (`taskset -c 0,1 bash .ci/run`) was not made. Nearly all of it is about 5,000 operating points of the whole circuit or the vm_core block bench, which plain Newton cannot find from scratch, and the enable transients. Stepping gmin down by 3 instead of 10 took about a quarter off each operating point with the same figures; the other attempts are in the operating-point note in `doc/failures/`, and the budget is the open item cpu_budget in `signoff/pending`.
 
 The sign-off command `signoff` is a required tool and comes with the machine, as do ngspice 45, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `make check` runs `pytest`, draws vm_core (`make layout`, into `build/gds/`, never committed) and then runs `signoff run` whole on each configuration in `signoff/`: `phaser.toml` (every row of the specification, kind models) and `vm_core.toml` (the drawn core: DRC, LVS, extraction and the phase bench on its extracted netlist, kind analog). The last line that `signoff` prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is on the pending list, `signoff/pending`, which CI prints.
 
