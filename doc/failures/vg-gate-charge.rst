@@ -40,7 +40,16 @@ the loop, vg still dipped 2.3 V under the 1.5 pC kick, came back within 0.5% onl
 18 ns with 350 mV of overshoot, and settled 60 mV higher (scratch run of the bias block
 bench at tt, a copy of bias with the diode's switch held off).
 
-**Next.** A vg buffer that can source about 1 mA for a few ns at its present quiescent
-current (a class-AB pass device or a separate driver rail for the gate lines with its own
-reservoir capacitor, charged in power-down), or gate lines that swing between vg and the
-source level ct instead of vss, which needs about a third of the charge.
+A booster beside the follower (a 20 um sense PMOS against a 5 um sink, driving a 40 um
+pass PMOS that stays off until vg sags, 46 uA more supply current) still let vg dip 2.0 V, came
+back only after 11 ns with 470 mV of overshoot, and moved vg down by 70 mV (scratch run
+of the bias block bench at tt, not kept). 1.5 pC leaving 0.6 pF in 1 ns makes a large
+dip whatever the buffer, so the charge has to come from a reservoir.
+
+**Next.** A reservoir capacitor on vg that stays charged through power-down, so that
+wake-up does not pay for it: vg is then not clamped to vss in power-down, and the gain
+stage is held off by its gate lines and a switch on the fixed segment's gate instead.
+The quads' collectors must then be kept from rising with ct while the stack is off.
+Other ways are gate lines that swing between vg and the source level ct instead of
+vss, which needs about a third of the charge, or a separate driver rail for the gate
+lines with its own reservoir.
