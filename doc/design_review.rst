@@ -135,8 +135,17 @@ First cut
        ``gain_phase_variation_deg``.
    * - Block benches held rows with ideal neighbours.
      - moderate
-     - Each block bench loads its block with its next stage and drives it through
-       1 kohm with 100 ps edges. The bias bench still kicked vg with 60 fC, one
+     - The vm_core, level-shifter and polarity-driver benches hold their block
+       among the real neighbours, with the control lines from 1.2 V logic through
+       1 kohm, 100 ps edges and the real level shifters. The IDAC, bias and gain-stage
+       benches still hold some nodes with stand-ins, which their comments name (the
+       tails and collector nodes at their enabled levels, capacitors for the quad
+       bases and gate lines, an ideal vg and a Norton source for the modulator);
+       the whole-circuit benches judge the same behaviour through gain_step_error,
+       settle_time and collector_current_constant. The polarity-driver bench had ideal
+       rails and base capacitors; on the real rails ``pol_drive_settle`` fails (5.4 ns
+       against 1 ns, open row), because the base charge moves vql and vqh by 0.2 to
+       0.4 V. The bias bench kicked vg with 60 fC, one
        small segment's gate charge; it now takes the 1.5 pC of a whole gain change,
        and ``vg_loop_stability`` fails (open row, vg not back within 0.5% 20 ns
        later at tt, scratch run of the committed bench).

@@ -1,53 +1,84 @@
-* pol_drive block bench
+pol_drive block bench: the polarity drivers between their level shifters and the drawn core's quad bases, among the real bias, IDAC and gain stage
+
+.include ../../spice/xfmr.sp
+
+* RF SOURCE
+* no tone; the differential source impedance of the phaser's input
+vrf_p source_p 0 dc 0
+vrf_n source_n 0 dc 0
+rsource_p source_p rfin_p 50
+rsource_n source_n rfin_n 50
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+vlogic vddd 0 {vddd}
+
+* CONTROL LINES
+* 1.2 V logic through 1 kohm into the level shifters, as in the whole phaser. IDAC code
+* 64; mi and ai toggle at 2 ns and back at 7 ns, mq and aq stay put, and en falls at
+* 12 ns for power-down.
+venable en_drive 0 pwl(0 {vddd} 12n {vddd} 12.1n 0)
+ren en_drive en 1k
+vmi mi_drive 0 pwl(0 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0)
+vmq mq_drive 0 dc {vddd}
+vai ai_drive 0 pwl(0 {vddd} 2n {vddd} 2.1n 0 7n 0 7.1n {vddd})
+vaq aq_drive 0 dc 0
+rmi mi_drive mi 1k
+rmq mq_drive mq 1k
+rai ai_drive ai 1k
+raq aq_drive aq 1k
+vd6 d6_drive 0 dc {vddd}
+vd5 d5_drive 0 dc 0
+vd4 d4_drive 0 dc 0
+vd3 d3_drive 0 dc 0
+vd2 d2_drive 0 dc 0
+vd1 d1_drive 0 dc 0
+vd0 d0_drive 0 dc 0
+rd6 d6_drive idac6 1k
+rd5 d5_drive idac5 1k
+rd4 d4_drive idac4 1k
+rd3 d3_drive idac3 1k
+rd2 d2_drive idac2 1k
+rd1 d1_drive idac1 1k
+rd0 d0_drive idac0 1k
+rg gsw 0 1k
+xshift_en en en_h en_hb vddd vdd 0 level_shifter
+xshift_d6 idac6 d6 d6_b vddd vdd 0 level_shifter
+xshift_d5 idac5 d5 d5_b vddd vdd 0 level_shifter
+xshift_d4 idac4 d4 d4_b vddd vdd 0 level_shifter
+xshift_d3 idac3 d3 d3_b vddd vdd 0 level_shifter
+xshift_d2 idac2 d2 d2_b vddd vdd 0 level_shifter
+xshift_d1 idac1 d1 d1_b vddd vdd 0 level_shifter
+xshift_d0 idac0 d0 d0_b vddd vdd 0 level_shifter
+xshift_mi mi mi_h mi_hb vddd vdd 0 level_shifter
+xshift_mq mq mq_h mq_hb vddd vdd 0 level_shifter
+xshift_ai ai ai_h ai_hb vddd vdd 0 level_shifter
+xshift_aq aq aq_h aq_hb vddd vdd 0 level_shifter
+xshift_g gsw g g_b vddd vdd 0 level_shifter
+
+* NEIGHBOURS
+* The real bias and IDAC feed the core, and the interstage transformer into the gain
+* stage loads it, as in the whole phaser.
+xbias en_h vdd 0 iref vb vqh vql vg pd bias
+xidac tail_i tail_q col_ip col_in col_qp col_qn iref en_h d6 d5 d4 d3 d2 d1 d0 vdd 0 idac
+xdut mi_h mq_h ai_h aq_h vqh_pol vql bmi_p bmi_n bai_p bai_n bmq_p bmq_n baq_p baq_n vdd_pol 0 pol_drive
+vsupply_pol vdd_pol 0 {vdd} ; the drivers' own supply, so their current is read alone
+vsense_vqh vqh vqh_pol dc 0
+xinter out_p out_n ct gs_p gs_n ct interstage
+xgain gs_p gs_n ct vg pd g g g g g g g go_p go_n vdd 0 gain_stage
+xout go_p go_n vdd rfout 0 out_ct output_transformer
+rload rfout 0 50
+
+xppf rfin_p rfin_n vb ip in qp qn 0 ppf
+xcore ip in qp qn tail_i tail_q col_ip col_in col_qp col_qn bmi_p bmi_n bai_p bai_n bmq_p bmq_n baq_p baq_n out_p out_n 0 vm_core
 
 .option method=gear reltol=1e-4
-
-Vvdd vdd 0 {vdd}
-
-* RAILS
-* vql is one replica VBE at 62.5 uA above 0.45 V and vqh is 0.7 V higher, as the bias block
-* makes them; both fall to 0 at 12 ns as in power-down
-Vtail tail 0 0.45
-Vreplica replica_supply 0 {vdd}
-Ireplica replica_supply vbe 62.5u
-Xqreplica vbe vbe tail 0 npn13G2 Nx=1
-Vscale scale 0 pwl(0 1 12n 1 14n 0)
-Bvql vql 0 v=v(vbe)*v(scale)
-Bvqh vqh 0 v=(v(vbe)+0.7)*v(scale)
-
-* BITS
-* mi and ai toggle with 0.1 ns edges, mq and aq stay put
-Vmi mi 0 pwl(0 0 2n 0 2.1n {vdd} 7n {vdd} 7.1n 0)
-Vai ai 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 7n 0 7.1n {vdd})
-Vmq mq 0 {vdd}
-Vaq aq 0 0
-
-Xdut mi mq ai aq vqh vql bmi_p bmi_n bai_p bai_n bmq_p bmq_n baq_p baq_n vdd 0 pol_drive
-
-* QUAD BASE LOADS
-* base current of 2 uA, stopped with the rails
-Cbmi_p bmi_p 0 150f
-Cbmi_n bmi_n 0 150f
-Cbmq_p bmq_p 0 150f
-Cbmq_n bmq_n 0 150f
-Cbai_p bai_p 0 50f
-Cbai_n bai_n 0 50f
-Cbaq_p baq_p 0 50f
-Cbaq_n baq_n 0 50f
-Ibmi_p bmi_p 0 pwl(0 2u 12n 2u 14n 0)
-Ibmi_n bmi_n 0 pwl(0 2u 12n 2u 14n 0)
-Ibmq_p bmq_p 0 pwl(0 2u 12n 2u 14n 0)
-Ibmq_n bmq_n 0 pwl(0 2u 12n 2u 14n 0)
-Ibai_p bai_p 0 pwl(0 2u 12n 2u 14n 0)
-Ibai_n bai_n 0 pwl(0 2u 12n 2u 14n 0)
-Ibaq_p baq_p 0 pwl(0 2u 12n 2u 14n 0)
-Ibaq_n baq_n 0 pwl(0 2u 12n 2u 14n 0)
-
-.tran 2p 24n
+.include ../solver.inc
 
 .control
 set num_threads=1
-run
+save v(mi_h) v(ai_h) v(vdd) v(vqh) v(vql) v(bmi_p) v(bmi_n) v(bmq_p) v(bmq_n) v(bai_p) v(bai_n) v(baq_p) v(baq_n) i(vsupply_pol) i(vsense_vqh)
+tran 2p 24n
 meas tran vdd_level find v(vdd) at=1n
 meas tran vqh_level find v(vqh) at=1n
 meas tran vql_level find v(vql) at=1n
@@ -57,20 +88,20 @@ let high_band = vqh_level - 0.01
 let low_band = vql_level + 0.01
 
 * delays to mid-swing
-meas tran bmi_p_rise trig v(mi) val=$&half_in rise=1 targ v(bmi_p) val=$&half_base rise=1
-meas tran bmi_n_fall trig v(mi) val=$&half_in rise=1 targ v(bmi_n) val=$&half_base fall=1
-meas tran bmi_p_fall trig v(mi) val=$&half_in fall=1 targ v(bmi_p) val=$&half_base fall=1 td=6n
-meas tran bmi_n_rise trig v(mi) val=$&half_in fall=1 targ v(bmi_n) val=$&half_base rise=1 td=6n
-meas tran bai_p_fall trig v(ai) val=$&half_in fall=1 targ v(bai_p) val=$&half_base fall=1
-meas tran bai_p_rise trig v(ai) val=$&half_in rise=1 targ v(bai_p) val=$&half_base rise=1 td=6n
+meas tran bmi_p_rise trig v(mi_h) val=$&half_in rise=1 targ v(bmi_p) val=$&half_base rise=1
+meas tran bmi_n_fall trig v(mi_h) val=$&half_in rise=1 targ v(bmi_n) val=$&half_base fall=1
+meas tran bmi_p_fall trig v(mi_h) val=$&half_in fall=1 targ v(bmi_p) val=$&half_base fall=1 td=6n
+meas tran bmi_n_rise trig v(mi_h) val=$&half_in fall=1 targ v(bmi_n) val=$&half_base rise=1 td=6n
+meas tran bai_p_fall trig v(ai_h) val=$&half_in fall=1 targ v(bai_p) val=$&half_base fall=1
+meas tran bai_p_rise trig v(ai_h) val=$&half_in rise=1 targ v(bai_p) val=$&half_base rise=1 td=6n
 
 * settling to within 10 mV of the rail, from the bit and from the start of the base swing
-meas tran bmi_p_settle_rise trig v(mi) val=$&half_in rise=1 targ v(bmi_p) val=$&high_band rise=1
-meas tran bmi_n_settle_fall trig v(mi) val=$&half_in rise=1 targ v(bmi_n) val=$&low_band fall=1
-meas tran bmi_p_settle_fall trig v(mi) val=$&half_in fall=1 targ v(bmi_p) val=$&low_band fall=1 td=6n
-meas tran bmi_n_settle_rise trig v(mi) val=$&half_in fall=1 targ v(bmi_n) val=$&high_band rise=1 td=6n
-meas tran bai_p_settle_fall trig v(ai) val=$&half_in fall=1 targ v(bai_p) val=$&low_band fall=1
-meas tran bai_p_settle_rise trig v(ai) val=$&half_in rise=1 targ v(bai_p) val=$&high_band rise=1 td=6n
+meas tran bmi_p_settle_rise trig v(mi_h) val=$&half_in rise=1 targ v(bmi_p) val=$&high_band rise=1
+meas tran bmi_n_settle_fall trig v(mi_h) val=$&half_in rise=1 targ v(bmi_n) val=$&low_band fall=1
+meas tran bmi_p_settle_fall trig v(mi_h) val=$&half_in fall=1 targ v(bmi_p) val=$&low_band fall=1 td=6n
+meas tran bmi_n_settle_rise trig v(mi_h) val=$&half_in fall=1 targ v(bmi_n) val=$&high_band rise=1 td=6n
+meas tran bai_p_settle_fall trig v(ai_h) val=$&half_in fall=1 targ v(bai_p) val=$&low_band fall=1
+meas tran bai_p_settle_rise trig v(ai_h) val=$&half_in rise=1 targ v(bai_p) val=$&high_band rise=1 td=6n
 
 let start_rise = vql_level + 0.07
 let start_fall = vqh_level - 0.07
@@ -87,10 +118,14 @@ meas tran bmi_n_low find v(bmi_n) at=6.9n
 meas tran bmq_p_high find v(bmq_p) at=6.9n
 meas tran baq_p_low find v(baq_p) at=6.9n
 
+* rails disturbed by the base charge
+meas tran vql_peak max v(vql) from=2n to=7n
+meas tran vqh_dip min v(vqh) from=2n to=7n
+
 * static current from vdd and rail current, both states
-meas tran ivdd_one avg i(vvdd) from=5n to=7n
-meas tran ivdd_zero avg i(vvdd) from=10n to=12n
-meas tran ivqh_zero avg i(bvqh) from=10n to=12n
+meas tran ivdd_one avg i(vsupply_pol) from=5n to=7n
+meas tran ivdd_zero avg i(vsupply_pol) from=10n to=12n
+meas tran ivqh_zero avg i(vsense_vqh) from=10n to=12n
 
 * power-down: every base node after the rails have fallen
 meas tran pd_bmi_p find v(bmi_p) at=24n
@@ -101,7 +136,7 @@ meas tran pd_bai_p find v(bai_p) at=24n
 meas tran pd_bai_n find v(bai_n) at=24n
 meas tran pd_baq_p find v(baq_p) at=24n
 meas tran pd_baq_n find v(baq_n) at=24n
-meas tran ivdd_pd avg i(vvdd) from=20n to=24n
+meas tran ivdd_pd avg i(vsupply_pol) from=20n to=24n
 
 let delay_max = max(max(max(bmi_p_rise, bmi_n_fall), max(bmi_p_fall, bmi_n_rise)), max(bai_p_fall, bai_p_rise)) * 1e12
 let settle_max = max(max(max(bmi_p_settle_rise, bmi_n_settle_fall), max(bmi_p_settle_fall, bmi_n_settle_rise)), max(bai_p_settle_fall, bai_p_settle_rise)) * 1e12
@@ -110,7 +145,7 @@ let skew = max(abs(bmi_p_rise - bmi_n_fall), abs(bmi_p_fall - bmi_n_rise)) * 1e1
 let high_error = max(abs(vqh_level - bmi_p_high), abs(vqh_level - bmq_p_high)) * 1e3
 let low_error = max(abs(bmi_n_low - vql_level), abs(baq_p_low - vql_level)) * 1e3
 let static_ua = max(abs(ivdd_one), abs(ivdd_zero)) * 1e6
-let rail_ua = -ivqh_zero * 1e6
+let rail_ua = ivqh_zero * 1e6
 let pd_max = max(max(max(pd_bmi_p, pd_bmi_n), max(pd_bmq_p, pd_bmq_n)), max(max(pd_bai_p, pd_bai_n), max(pd_baq_p, pd_baq_n)))
 let pd_ua = abs(ivdd_pd) * 1e6
 echo "pol_delay_max_ps = $&delay_max"
@@ -123,5 +158,9 @@ echo "pol_static_vdd_ua = $&static_ua"
 echo "pol_vqh_current_ua = $&rail_ua"
 echo "pol_powerdown_base_max_v = $&pd_max"
 echo "pol_powerdown_vdd_ua = $&pd_ua"
+let vql_rise = (vql_peak - vql_level) * 1e3
+let vqh_fall = (vqh_level - vqh_dip) * 1e3
+echo "pol_vql_rise_mv = $&vql_rise"
+echo "pol_vqh_dip_mv = $&vqh_fall"
 .endc
 .end
