@@ -7,10 +7,12 @@ one), and it gave a base settle time of 0.37 to 0.42 ns (CI run of commit ad870b
 schematic). With the drivers now between their level shifters and the extracted core's
 quad bases, among the real bias, IDAC and gain stage, a base takes 5.3 to 5.4 ns from
 10% of its swing to within 10 mV of its rail at every corner, against the 1 ns of the
-pol_drive_settle row (signoff sim of the committed bench, before CI).
+pol_drive_settle row (CI run of commit b7edd36, extracted core, the other blocks from
+their schematics).
 
 **Cause.** The rails move. When mi and ai switch at tt, vql rises by 436 mV and vqh dips
-by 235 mV (printed by the bench as pol_vql_rise_mv and pol_vqh_dip_mv), because the base
+by 235 mV (printed by the bench as pol_vql_rise_mv and pol_vqh_dip_mv; vql rises by
+381 mV at ss_cold and 477 mV at ff_hot, same run), because the base
 charge of a main quad lands on followers that sink 20 uA (vql) and source 40 uA (vqh).
 A base can follow its rail only as fast as the rail comes back, so the low base is still
 0.28 V above vql 4.8 ns after the edge.

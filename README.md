@@ -81,19 +81,20 @@ The figures below come from the CI run named under the table, at the three corne
 | idac_sink_saturation | >= 0.02 | 0.08328 | 0.07613 | 0.07519 | V | schematic |
 | collector_pole | >= 35 | 37.31 | 35.94 | 41.65 | GHz | extracted core |
 | level_shifter_delay | <= 1000 | 720.8 | 989.6 | 622.6 | ps | schematic |
-| pol_drive_settle | <= 1000 | 393.1 | 365.8 | 420.3 | ps | schematic |
+| pol_drive_settle | <= 1000 | 5374 | 5397 | 5338 | ps | schematic |
 | vg_loop_startup | <= 20 | 8.376 | 12.95 | 6.423 | ns | schematic |
 | vg_loop_stability | <= 5 | 1000 | 1000 | 17.57 | ns | schematic |
 | gain_stage_step_error | <= 0.5 | 0.0993 | 0.1123 | 0.1179 | dB | schematic |
 
 mismatch_rms_phase_error at tt over 30 samples: worst 1.607, mean 0.8645, standard deviation 0.307 deg.
-Figures from the CI run (.ci/run in a clean clone with an empty HOME) of commit ad870b1.
+Figures from the CI run (.ci/run in a clean clone with an empty HOME) of commit b7edd36.
 <!-- results end -->
 
 Every row is met at every corner in that run except the ones listed in `signoff/pending`, which CI prints:
 
 - hv_overstress, 3.91, 3.80 and 4.08 V against 3.465 V. When the gain lines switch, the gain stage's gate drivers draw 1.5 pC from vg, vg and the interstage centre tap collapse, and the dump gates are pulled 0.6 V below vss. The level shifters, pol_drive and the IDAC also leave the rails by up to 0.2 V at ff_hot, where the limit equals vdd.
 - vg_loop_stability. The bias bench now takes that 1.5 pC from vg (it took 60 fC before), and vg does not come back within 0.5% by the end of the 20 ns after the kick at tt and ss_cold (printed as 1000 ns); it takes 17.6 ns at ff_hot.
+- pol_drive_settle, 5.3 to 5.4 ns against 1 ns. The polarity-driver bench now drives the drawn core's quad bases from the real bias rails, and the base charge moves vql by 0.38 to 0.48 V and vqh by about 0.24 V when the bits switch; the rails' followers bring them back at 20 to 40 uA. A phase state change therefore settles in about 5 ns.
 - peak_gain, a stretch row, is met at ff_hot only.
 
 The benches also print figures that no row holds, from the same CI run (extracted core):
@@ -110,6 +111,7 @@ The benches also print figures that no row holds, from the same CI run (extracte
 | last bias rail within 10 mV of its final value, after en rises | enable | 20.7 | 20.7 | 20.7 | ns |
 | collector-node capacitance | vm_core_blk | 66.3 | 71.0 | 60.7 | fF |
 | auxiliary weight, inverted over in phase (ideal 0.75) | vm_core_blk | 0.744 | 0.743 | 0.745 | |
+| rise of vql when mi and ai switch | pol_drive_blk | 436 | 381 | 477 | mV |
 
 The lowest HBT collector-emitter voltage over the enabled operating points that the enable bench prints (down to -0.23 V at ss_cold) belongs to the pair of a path with no tail current, whose tail floats a little above its collectors; the conducting devices are judged by hbt_headroom. The bias settle figure reads the whole enabled window at every corner, because vb is still 50 to 80 mV below its final value and the IDAC's vcasc 35 to 41 mV above it when en falls (open item vb_settling).
 
@@ -128,7 +130,7 @@ make sweep        # installs what is needed, sweeps all 64 x 8 states at tt and 
 bash .ci/run      # installs what is needed, runs the unit tests and the whole sign-off
 ```
 
-The CI run named under the results table (commit ad870b1, a clean clone with an empty HOME) ended with SIGNOFF OPEN for the phaser configuration and SIGNOFF PASS for vm_core (DRC clean, LVS matching, the planted layout fault caught, phase bench on the extracted core at 0.40, 1.13 and 1.52 deg), and exit 0. It took 3,214 s of wall time on 8 cores, part of it shared with scratch runs, and 20,596 CPU-seconds (user plus system of every child, as .ci/run prints them). That is over three times the 6,000 CPU-seconds that would let CI finish within its 120 minutes on a 2-core machine: at that count a 2-core run would take about 10,300 s, so the run pinned to two cores (`taskset -c 0,1 bash .ci/run`) was not made. Nearly all of it is about 5,000 operating points of the whole circuit or the vm_core block bench, which plain Newton cannot find from scratch, and the enable transients. Stepping gmin down by 3 instead of 10 took about a quarter off each operating point with the same figures; the other attempts are in the operating-point note in `doc/failures/`, and the budget is the open item cpu_budget in `signoff/pending`.
+The CI run named under the results table (commit b7edd36, a clean clone with an empty HOME) ended with SIGNOFF OPEN for the phaser configuration and SIGNOFF PASS for vm_core (DRC clean, LVS matching, the planted layout fault caught, phase bench on the extracted core at 0.40, 1.13 and 1.51 deg), and exit 0. It took 3,804 s of wall time on 8 cores and 24,860 CPU-seconds (user plus system of every child, as .ci/run prints them); the run before it, of commit ad870b1, without the polarity-driver bench's real neighbours, took 20,596. That is four times the 6,000 CPU-seconds that would let CI finish within its 120 minutes on a 2-core machine: at that count a 2-core run would take about 12,400 s, so the run pinned to two cores (`taskset -c 0,1 bash .ci/run`) was not made. Nearly all of it is about 5,000 operating points of the whole circuit or the vm_core block bench, which plain Newton cannot find from scratch, and the transients of the enable and polarity-driver benches. Stepping gmin down by 3 instead of 10 took about a quarter off each operating point with the same figures; the other attempts are in the operating-point note in `doc/failures/`, and the budget is the open item cpu_budget in `signoff/pending`.
 
 The sign-off command `signoff` is a required tool and comes with the machine, as do ngspice 45, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `make check` runs `pytest`, draws vm_core (`make layout`, into `build/gds/`, never committed) and then runs `signoff run` whole on each configuration in `signoff/`: `phaser.toml` (every row of the specification, kind models) and `vm_core.toml` (the drawn core: DRC, LVS, extraction and the phase bench on its extracted netlist, kind analog). The last line that `signoff` prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is on the pending list, `signoff/pending`, which CI prints.
 
