@@ -1,10 +1,11 @@
-import importlib.util
 import re
 import shutil
 import sys
 from pathlib import Path
 
 import pytest
+
+from bench_runner import load_runner
 
 from phaser import metrics, statetable
 
@@ -14,14 +15,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import make_decoder_rom  # noqa: E402
 
 
-def load_runner():
-    spec = importlib.util.spec_from_file_location("decoder_run", ROOT / "benches" / "decoder" / "run.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-runner = load_runner()
+runner = load_runner("decoder")
 
 PHASE_ROWS = statetable.read_phase_table(ROOT / "tables" / "phase_states.csv")
 GAIN_TABLE = make_decoder_rom.read_gain_table(ROOT / "tables" / "gain_states.csv")

@@ -1,20 +1,14 @@
-import importlib.util
 import json
 from pathlib import Path
 
 import pytest
 
+from bench_runner import load_runner
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def load_runner():
-    spec = importlib.util.spec_from_file_location("flow_run", ROOT / "benches" / "flow" / "run.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-runner = load_runner()
+runner = load_runner("flow")
 
 FINAL_SDC = """create_clock -name load -period 10.0000 [get_ports {load}]
 set_timing_derate -early 0.9500

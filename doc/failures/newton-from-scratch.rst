@@ -109,7 +109,7 @@ Options                                User CPU, s  Figures (post of the phase b
 Every figure of the phase bench agrees to the printed digits (monotonic steps 64,
 peak gain -13.0546 dB, gain spread 1.00457 dB), and the 832 complex responses differ
 by at most 1e-12 V. ``.option noopiter gminfactor=3`` is now in benches/solver.inc and
-is read by every whole-circuit bench and the vm_core block bench.
+is read by every whole-circuit bench and by the vm_core and polarity-driver block benches.
 
 **Fix.** Not mended. Plain Newton still fails from scratch; the gmin schedule takes
 about a quarter off each operating point, not the factor of three that the CPU budget

@@ -23,3 +23,8 @@ a rail driver that can sink and source the base charge for a few ns, or a reserv
 charged through power-down, are the candidates (the same choice as for vg, see the note
 on vg collapsing when the gain lines switch). The row stands in signoff/pending. A phase
 state change therefore settles in about 5 ns rather than 1 ns.
+
+The same run shows a second effect that no row holds: 12 ns after en falls, the highest
+quad base is still at 0.35 V (tt), 0.44 V (ss_cold) and 0.25 V (ff_hot), printed as
+pol_powerdown_base_max_v, where the ideal rails had them at vss. The bench ends at
+24 ns, so whether they go on falling was not seen.
