@@ -6,7 +6,7 @@ SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup check test signoff sweep table paths saves crossings layout extract clean
+.PHONY: setup check test signoff sweep table paths saves crossings layout extract plots records clean
 
 $(VENV)/.installed: requirements.txt tools/setup.sh
 	tools/setup.sh
@@ -29,6 +29,19 @@ sweep: setup layout
 	signoff sim $(CONFIG) phase --corner tt
 	$(PYTHON) tools/results_table.py build/signoff/phaser.sim.sweep/spec/values.csv \
 	  build/signoff/phaser.sim.phase/spec/values.csv --label "signoff sim of the sweep and phase benches at tt"
+
+# Datasheet plots of a finished run, e.g. make plots PLOT_RUN=DIR PLOT_LABEL="CI run of commit ..."
+PLOT_RUN ?= build/signoff/phaser/spec
+PLOT_LABEL ?= signoff run in $(PLOT_RUN)
+plots: setup
+	$(PYTHON) tools/plots.py $(PLOT_RUN) --label "$(PLOT_LABEL)"
+
+# All 64 x 8 states over the band at every corner from the fitted model, outside CI;
+# the summary, the plot and the datasheet's error budget are committed
+records: setup layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3
+	$(PYTHON) tools/model_records.py build/signoff/phaser.sim.model/spec/model \
+	  --label "signoff sim of the model bench on commit $$(git rev-parse --short HEAD)" --datasheet doc/datasheet.md
 
 # Design-time generators; their outputs are committed
 paths: setup extract

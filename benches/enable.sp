@@ -10,6 +10,7 @@ Phaser enable bench: HBT VCE over the states, then wake-up and power-down in thr
 .include ../spice/bias.sp
 .include ../spice/level_shifter.sp
 .include fixture.inc
+.include control_lines.inc
 .include state_table.inc
 .include enable_saves.inc
 .include solver.inc

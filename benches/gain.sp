@@ -10,6 +10,7 @@ Phaser gain bench: 8 gain states at each of the 64 phase states, 28 GHz
 .include ../spice/bias.sp
 .include ../spice/level_shifter.sp
 .include fixture.inc
+.include control_lines.inc
 .include state_table.inc
 
 .include solver.inc

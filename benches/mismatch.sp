@@ -10,6 +10,7 @@ Phaser mismatch bench: 64 phase states at maximum gain, 28 GHz, one mismatch sam
 .include ../spice/bias.sp
 .include ../spice/level_shifter.sp
 .include fixture.inc
+.include control_lines.inc
 .include state_table.inc
 
 .include solver.inc

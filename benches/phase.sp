@@ -10,6 +10,7 @@ Phaser phase bench: 64 phase states at maximum gain, 25 to 31 GHz in 0.5 GHz ste
 .include ../spice/bias.sp
 .include ../spice/level_shifter.sp
 .include fixture.inc
+.include control_lines.inc
 .include state_table.inc
 
 .include solver.inc

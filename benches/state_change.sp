@@ -10,6 +10,7 @@ Phaser state-change bench: every control line toggles through its level shifter 
 .include ../spice/bias.sp
 .include ../spice/level_shifter.sp
 .include fixture.inc
+.include control_lines.inc
 .include state_table.inc
 .include enable_saves.inc
 .include solver.inc

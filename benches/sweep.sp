@@ -10,6 +10,7 @@ Phaser sweep bench: all 64 x 8 states, 25 to 31 GHz in 1 GHz steps
 .include ../spice/bias.sp
 .include ../spice/level_shifter.sp
 .include fixture.inc
+.include control_lines.inc
 .include state_table.inc
 
 .include solver.inc

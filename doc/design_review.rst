@@ -267,3 +267,46 @@ side rather than in its logic.
        false path, so rst_n must not be released within a load edge. The datasheet
        must say so.
      - Flow bench, setup and hold at the slow and fast corners with a 5% derate.
+
+Model
+-----
+
+The model is only useful if it tracks the transistors at every corner and if it sees a
+slip in a block that the whole circuit hides. Figures from signoff sim of the model
+bench (ss_cold and ff_hot) and the same deck run by hand at tt, extracted vm_core, on
+the tree of this section's commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Risk
+     - Severity
+     - Handling
+     - Run that covers it
+   * - The blocks are fitted apart from each other, so the model misses what they do
+       together (base load against code, output loading).
+     - serious
+     - Every block is measured at its own ports inside the whole circuit, so each sees
+       its real neighbours. The model is held against the whole circuit's 64 states at
+       every corner: 0.005, 0.12 and 0.11 deg apart (tt, ss_cold, ff_hot).
+     - ``model_agreement`` row.
+   * - The fitted form hides a block that does not follow its equation.
+     - moderate
+     - The path fit's residual is printed (0.13 to 0.15% of the largest response), and
+       a unit test recovers parameters planted in synthetic data.
+     - Model bench figure ``path_fit_residual_pct``; model unit tests.
+   * - A slip in the polyphase filter (one resistor of the wrong width) is partly
+       absorbed by the table at tt and shows only as a larger error at the corners.
+     - serious
+     - The bench prints the filter's quadrature error at equal tail currents, worst
+       over the band (0.21, 1.80 and 2.51 deg), held to 3 deg by a project row. One
+       second-stage resistor at 3 um puts it at 9 to 10 deg at tt.
+     - ``ppf_quadrature`` row; planted fault.
+   * - The budget's parts interact, because the table is re-selected each time a part
+       is switched off.
+     - minor
+     - Each part is the quadrature difference against the re-selected model, with
+       its sign, and the budget says how far the parts' root sum of squares is from
+       the whole.
+     - Model bench figures ``budget_*``; the datasheet's error budget.

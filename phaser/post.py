@@ -5,10 +5,11 @@ SIGNOFF_DIR set to the run folder.
 """
 
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from phaser import enable, metrics
+from phaser import enable, metrics, statetable
 from phaser.spicedata import (BenchDataError, flatten, parse_subcircuits, read_complex_table,
                               read_raw, signoff_dir)
 
@@ -232,6 +233,101 @@ def state_change_figures(folder):
     }
 
 
+# State-step bench: the state held before the first load (the reset word) and after each load
+STEP_STATES = [(0, 0), (32, 0), (33, 0), (33, 7)]
+STEP_NAMES = ["half_turn", "one_state", "gain_step"]
+# The final value of each window is the mean over its last nanosecond.
+FINAL_SPAN = 1e-9
+# the phaser's control inputs in the decoder's output order
+CONTROL_LINES = ([f"idac{bit}" for bit in range(6, -1, -1)] + ["mi", "mq", "ai", "aq"]
+                 + [f"gsw{segment}" for segment in range(6, -1, -1)])
+PHASE_TABLE = Path(__file__).resolve().parent.parent / "tables" / "phase_states.csv"
+
+
+def rising_edges(time, signal):
+    """Times at which a logic waveform rises through half its swing, interpolated."""
+    threshold = 0.5 * (np.max(signal) + np.min(signal))
+    high = signal > threshold
+    crossings = np.flatnonzero(~high[:-1] & high[1:])
+    fraction = (threshold - signal[crossings]) / (signal[crossings + 1] - signal[crossings])
+    return time[crossings] + fraction * (time[crossings + 1] - time[crossings])
+
+
+def expected_levels(phase_rows, phase, gain):
+    """Logic level of each of CONTROL_LINES in a phase and gain state."""
+    code, mi, mq, ai, aq = (int(value) for value in phase_rows[phase])
+    switches = statetable.gain_switches(gain)
+    return ([(code >> bit) & 1 for bit in range(6, -1, -1)] + [mi, mq, ai, aq]
+            + [switches[segment] for segment in range(6, -1, -1)])
+
+
+def control_errors(time, data, at, phase_rows, phase, gain):
+    """Control lines at the phaser's inputs that are not at their state's level at time `at`."""
+    threshold = 0.5 * float(np.mean(data["v(vddd)"]))
+    wrong = 0
+    for line, level in zip(CONTROL_LINES, expected_levels(phase_rows, phase, gain)):
+        key = f"v({line})"
+        if key not in data:
+            raise BenchDataError(f"control line {line} was not saved")
+        wrong += int((np.interp(at, time, data[key]) > threshold) != bool(level))
+    return wrong
+
+
+def window_response(time, output, start, stop):
+    """Settle time from start, final phasor and its drift for the tone between start and stop.
+
+    The drift is the second half of the final span against its first half, so a window
+    too short for the output to settle shows up as a drift of a good part of the tolerance.
+    """
+    if stop - start < 2 * FINAL_SPAN:
+        raise BenchDataError(f"the window from {start * 1e9:.3g} ns is shorter than {2 * FINAL_SPAN * 1e9:g} ns")
+    ends, phasors = enable.tone_phasors(time, output, FREQUENCY_HZ, start, stop)
+    final = np.mean(phasors[ends >= stop - FINAL_SPAN])
+    early = np.mean(phasors[(ends >= stop - FINAL_SPAN) & (ends < stop - FINAL_SPAN / 2)])
+    late = np.mean(phasors[ends >= stop - FINAL_SPAN / 2])
+    return enable.settle_time(ends, phasors, final, start), final, late / early
+
+
+def state_step_figures(folder):
+    """Settle times of the decoder's three load steps, and device voltages over the run."""
+    data = read_raw(folder / "state_step")
+    time = data["time"]
+    for key in ("v(load_in)", "v(rfout)", "v(vddd)"):
+        if key not in data:
+            raise BenchDataError(f"{key} was not saved")
+    edges = rising_edges(time, data["v(load_in)"])
+    if edges.size != len(STEP_NAMES):
+        raise BenchDataError(f"load rises {edges.size} times, expected {len(STEP_NAMES)}")
+
+    # windows: the start with the reset word, then one after each load edge
+    starts = np.concatenate([[time[0]], edges])
+    stops = np.concatenate([edges, [time[-1]]])
+    settles, finals, drifts = zip(*(window_response(time, data["v(rfout)"], start, stop)
+                                    for start, stop in zip(starts, stops)))
+    phase_rows = statetable.read_phase_table(PHASE_TABLE)
+    # the word of each window is read just before the next load edge, or at the end
+    errors = sum(control_errors(time, data, stop - 0.05e-9, phase_rows, phase, gain)
+                 for stop, (phase, gain) in zip(stops, STEP_STATES))
+
+    vce, veb, hv, _, _ = device_voltages(folder, data)
+    figures = {"start_settle_ns": settles[0] * 1e9}
+    for index, name in enumerate(STEP_NAMES):
+        ratio = finals[index + 1] / finals[index]
+        # the phase step is unwrapped about its nominal value, so a half turn reads near 180
+        nominal = metrics.PHASE_STEP_DEG * (STEP_STATES[index + 1][0] - STEP_STATES[index][0])
+        figures[f"{name}_settle_ns"] = settles[index + 1] * 1e9
+        figures[f"{name}_phase_deg"] = nominal + float(metrics.wrap_deg(np.degrees(np.angle(ratio)) - nominal))
+        figures[f"{name}_gain_db"] = float(20.0 * np.log10(np.abs(ratio)))
+    figures["settle_max_ns"] = metrics.worst([figures[f"{name}_settle_ns"] for name in STEP_NAMES])
+    figures["final_drift_max_db"] = metrics.worst(np.abs(20.0 * np.log10(np.abs(drifts))))
+    figures["final_drift_max_deg"] = metrics.worst(np.abs(np.degrees(np.angle(drifts))))
+    figures["control_errors"] = errors
+    figures["hv_voltage_max_v"] = float(np.max(hv))
+    figures["hbt_vce_max_v"] = float(np.max(vce))
+    figures["hbt_veb_reverse_max_v"] = float(np.max(veb))
+    return figures
+
+
 BENCHES = {
     "phase": phase_figures,
     "sweep": sweep_figures,
@@ -239,6 +335,7 @@ BENCHES = {
     "mismatch": mismatch_figures,
     "enable": enable_figures,
     "state_change": state_change_figures,
+    "state_step": state_step_figures,
 }
 
 

@@ -34,7 +34,7 @@ def candidates(i_path, q_path):
     """Every code and polarity: rows of (code, mi, mq, ai, aq) and their responses."""
     rows = []
     responses = []
-    for code in range(CODES):
+    for code in range(i_path.shape[1]):
         for mi in (0, 1):
             for mq in (0, 1):
                 for i_same in (0, 1):
@@ -57,26 +57,26 @@ def select_states(i_path, q_path, gain_weight_deg_per_db=2.0, radii=None):
     full-code vector, the second from the state 0 that the first one chose.
     """
     rows, responses = candidates(i_path, q_path)
-    reference = responses[int(np.flatnonzero((rows[:, 0] == FULL_SCALE) & (rows[:, 1] == 1)
+    full_scale = i_path.shape[1] - 1
+    reference = responses[int(np.flatnonzero((rows[:, 0] == full_scale) & (rows[:, 1] == 1)
                                              & (rows[:, 3] == 1))[0])]
-    radii = np.linspace(-4.0, 0.0, 81) if radii is None else radii
+    radii = np.linspace(-4.0, 0.0, 81) if radii is None else np.asarray(radii, dtype=float)
+    targets = metrics.PHASE_STEP_DEG * np.arange(metrics.PHASE_STATES)
     # the chosen state 0 becomes the reference of the second pass
     for _ in range(2):
         relative = responses / reference
         phase = np.degrees(np.angle(relative))
         level = 20 * np.log10(np.abs(relative) + 1e-12)
+        phase_cost = np.stack([np.mean(metrics.wrap_deg(phase - target) ** 2, axis=1) for target in targets])
+        # mean((level - R)^2) expanded, so every radius shares one pass over the candidates
+        level_mean = np.mean(level, axis=1)
+        level_square = np.mean(level ** 2, axis=1)
+        weight = gain_weight_deg_per_db ** 2
         best = None
         for radius in radii:
-            chosen = []
-            cost_total = 0.0
-            for state in range(metrics.PHASE_STATES):
-                target = metrics.PHASE_STEP_DEG * state
-                phase_error = metrics.wrap_deg(phase - target)
-                cost = np.mean(phase_error ** 2, axis=1) + gain_weight_deg_per_db ** 2 * np.mean(
-                    (level - radius) ** 2, axis=1)
-                pick = int(np.argmin(cost))
-                chosen.append(pick)
-                cost_total += cost[pick]
+            cost = phase_cost + weight * (level_square - 2 * radius * level_mean + radius ** 2)[None, :]
+            chosen = np.argmin(cost, axis=1)
+            cost_total = float(np.sum(cost[np.arange(metrics.PHASE_STATES), chosen]))
             if best is None or cost_total < best[0]:
                 best = (cost_total, radius, chosen)
         chosen = best[2]

@@ -3,6 +3,7 @@ Phaser path responses against code, maximum gain, 25 to 31 GHz in 1 GHz steps
 .include ../../spice/xfmr.sp
 .include ../../spice/phaser.sp
 .include ../../benches/fixture.inc
+.include ../../benches/control_lines.inc
 .include ../../benches/solver.inc
 
 .control

@@ -16,6 +16,8 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 NETLIST_OF_BENCH = {
     **{bench: "extracted core" for bench in
        ("phase", "sweep", "gain", "mismatch", "enable", "state_change", "vm_core_blk")},
+    "state_step": "extracted core",
+    "model": "model, fitted to the extracted core",
     "decoder": "RTL",
     "flow": "routed",
 }
@@ -60,14 +62,36 @@ def statistics(samples, units):
     return lines
 
 
-def markdown(table, samples, units, kinds, limits, label, benches=None):
+def worst_margin(values, bounds):
+    """Smallest distance inside the limit over the given values; negative when one is outside.
+
+    bounds is (minimum, maximum), either of them None.
+    """
+    if not values:
+        raise ValueError("no values to take a margin of")
+    low, high = bounds
+    margins = []
+    if low is not None:
+        margins += [value - low for value in values]
+    if high is not None:
+        margins += [high - value for value in values]
+    if not margins:
+        raise ValueError("a row without a limit has no margin")
+    return min(margins)
+
+
+def markdown(table, samples, units, kinds, limits, label, benches=None, bounds=None):
     benches = benches or {}
     rows = sorted({name for name, _ in table}, key=lambda name: list(limits).index(name)
                   if name in limits else len(limits))
-    lines = [f"| Row | Limit | {' | '.join(CORNERS)} | Unit | Netlist |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    margin_head = " Worst margin |" if bounds else ""
+    lines = [f"| Row | Limit | {' | '.join(CORNERS)} |{margin_head} Unit | Netlist |",
+             "|---|---|" + "---|" * len(CORNERS) + ("---|" if bounds else "") + "---|---|"]
     for name in rows:
         cells = [f"{table[(name, corner)]:.4g}" if (name, corner) in table else "" for corner in CORNERS]
+        if bounds:
+            values = [value for (row, _), value in table.items() if row == name]
+            cells.append(f"{worst_margin(values, bounds[name]):.3g}" if name in bounds else "")
         netlist = NETLIST_OF_BENCH.get(benches.get(name), kinds[name])
         lines.append(f"| {name} | {limits.get(name, '')} | {' | '.join(cells)} | {units[name]} | {netlist} |")
     lines.append("")
@@ -82,8 +106,10 @@ def read_limits(path):
     limits = {}
     lower_is_worse = set()
     benches = {}
+    bounds = {}
     for spec in data.get("spec", []):
         benches[spec["name"]] = spec["figure"].split(".")[0]
+        bounds[spec["name"]] = (spec.get("min"), spec.get("max"))
         if "min" in spec:
             lower_is_worse.add(spec["name"])
         bound = []
@@ -92,7 +118,7 @@ def read_limits(path):
         if "max" in spec:
             bound.append(f"<= {spec['max']:g}")
         limits[spec["name"]] = " ".join(bound) + (" (stretch)" if spec.get("stretch") else "")
-    return limits, lower_is_worse, benches
+    return limits, lower_is_worse, benches, bounds
 
 
 def main():
@@ -100,13 +126,16 @@ def main():
     parser.add_argument("values", type=Path, nargs="+", help="spec/values.csv of one or more runs")
     parser.add_argument("--label", required=True, help="the run that made the figures")
     parser.add_argument("--update", type=Path, help="replace the marked block of this file")
+    parser.add_argument("--margin", action="store_true", help="add each row's worst margin to its limit")
     args = parser.parse_args()
     root = Path(__file__).resolve().parent.parent
-    limits, lower, benches = read_limits(root / "signoff" / "phaser.limits.toml")
-    own_limits, own_lower, own_benches = read_limits(root / "signoff" / "phaser.toml")
+    limits, lower, benches, bounds = read_limits(root / "signoff" / "phaser.limits.toml")
+    own_limits, own_lower, own_benches, own_bounds = read_limits(root / "signoff" / "phaser.toml")
     limits.update(own_limits)
     benches.update(own_benches)
-    text = markdown(*read_values(args.values, lower | own_lower), limits, args.label, benches)
+    bounds.update(own_bounds)
+    text = markdown(*read_values(args.values, lower | own_lower), limits, args.label, benches,
+                    bounds if args.margin else None)
     if args.update:
         document = args.update.read_text()
         if START not in document or END not in document:

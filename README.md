@@ -49,7 +49,17 @@ The phase word k (0 to 63) selects row k of `tables/phase_states.csv`, which giv
 
 The decoder bench (`benches/decoder/`) runs in Icarus and checks all 512 words in order, again shuffled with idle gaps and 16 resets in between, against words built from the same tables in Python, and counts unknown output bits after every reset. The flow bench (`benches/flow/`, `flow/decoder/`) takes the decoder through the kit's stock OpenROAD flow at 10 ns with the slow and fast Liberty corners and a 5% derate. Its figures are in the results table. In the same CI run the routed decoder has 174 standard cells (18 registers) and 2,279 um2 of cells on a 14,138 um2 die.
 
-The decoder is not yet inside an analog run: the analog benches drive the level shifters' logic inputs from sources through 1 kohm with 100 ps edges.
+The state-step bench (`benches/state_step.sp`) puts the decoder inside an analog run. Icarus runs the RTL in ngspice's d_cosim (the run compiles it first, so a fault in the RTL reaches this bench too), and its outputs drive the phaser's 18 control inputs through bridges with 100 ps edges and the same 1 kohm as the other benches. With a 28 GHz tone on, three load strobes move the phaser by a half turn (state 0 to 32), by one state (32 to 33) and by 7 dB (gain 0 to 7), and the bench prints the time from each load edge to the output within 0.5 dB and 3° of its new state, and the largest hv device voltage. The other analog benches drive the control inputs from sources (`benches/control_lines.inc`).
+
+## Model
+
+`phaser/model.py` is a behavioural model of the phaser, fitted at each corner from block responses that the model bench (`benches/model/`) simulates in the whole circuit, so that every block sees its real neighbours:
+
+- the polyphase filter's I and Q outputs under the pairs' base load, with the reciprocal of each output linear in its pair's share of the tail current (1/V = a + b x);
+- each path's transconductance against code and quad polarity: pair gm proportional to its tail current and compressed by its emitter and base resistance, a small feedthrough, the 7:1 split with the auxiliary quad adding or taking one unit, and the quads' common-base pole moving with the code;
+- the shared transfer of the interstage transformer, the gain stage and the output transformer, and the gain stage's steering against gain state.
+
+It predicts all 64 × 8 states over 25 to 31 GHz. The bench fits it, compares its rms phase error at 28 GHz with the whole circuit's 64 states (the model_agreement row), prints the polyphase filter's quadrature error (the ppf_quadrature row, which the planted polyphase fault moves), and splits the model's rms errors among I/Q imbalance, IDAC quantisation, gm nonlinearity, gain-stage coupling and the use of the tt table at the corner. `make records` runs it at the three corners and writes every state over the band (`build/model_states.csv`), a summary with every point over a limit (`doc/model_records.rst`), a plot, and the error budget of `doc/datasheet.md`.
 
 ## Results
 
@@ -147,12 +157,14 @@ Longer runs are make targets outside CI: `make paths` and `make table` rebuild t
 | `benches/` | ngspice decks of the benches (phase, sweep, gain, mismatch, enable, state change), the shared fixture and solver options, and the generated state table and save list |
 | `benches/blocks/` | one bench per block, with its real neighbours around it |
 | `benches/decoder/`, `benches/flow/` | the decoder's Icarus testbench and the command benches that run it and the flow |
-| `phaser/` | Python: the figures' definitions, the readers of ngspice output, the state-table selection and the benches' post-processing |
-| `tools/` | generators of the state table, the decoder ROM, the path responses, the save list and the crossings configuration; the results table, plots and the mismatch split |
+| `benches/state_step/` | the decoder's wrapper for d_cosim, its build script and the bridges of the state-step bench |
+| `benches/model/` | the model bench's deck and the command that fits the model and compares it with the whole circuit |
+| `phaser/` | Python: the figures' definitions, the readers of ngspice output, the state-table selection, the benches' post-processing and the model |
+| `tools/` | generators of the state table, the decoder ROM, the path responses, the save list and the crossings configuration; the results table, plots, the model's records and the mismatch split |
 | `tables/` | generated path responses and state tables |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests of the Python code, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | the design review, the vm_core floorplan, the crossings and one note per design failure met |
+| `doc/` | the datasheet, the design review, the vm_core floorplan, the crossings, the mismatch split, the model's records and one note per design failure met |
 
 ## State table
 
@@ -160,4 +172,4 @@ The phase states come from the whole circuit at tt with the extracted vm_core. `
 
 ## Python packages
 
-numpy, scipy, scikit-rf, matplotlib and pytest, from `requirements.txt`, in a venv under `build/`.
+numpy, scipy, scikit-rf, matplotlib, pillow and pytest, from `requirements.txt`, in a venv under `build/`.

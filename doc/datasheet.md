@@ -1,0 +1,130 @@
+# Phaser datasheet
+
+The phaser is a 25 to 31 GHz variable-gain phase shifter for one element of a duty-cycled phased-array receiver on IHP SG13G2. It has 64 phase states in 5.625° steps and 8 gain states in 1 dB steps, with no calibration, and a power-down that leaves a few nA between TDD slots. It runs from a 3.3 V analog supply and takes its phase and gain words through a small synthesised decoder on the 1.2 V logic supply.
+
+The signal path is a two-stage RC polyphase filter, a dual-ellipse vector modulator, a loosely coupled interstage transformer, a common-gate gain stage stacked on the modulator for current reuse, and a tightly coupled output transformer into 50 Ω. Each path of the modulator has a main Gilbert quad of 7 units and an auxiliary quad of 1 unit on the same collector nodes. With the auxiliary quad in phase the path weight is 1, and inverted it is 6/8, so the states are picked from two ellipses rather than the rhombus of a plain vector modulator. A 7-bit IDAC splits one tail current between the I and Q transconductors, and a complementary DAC on the same code keeps every quad's current, and with it the quads' common-base pole, fixed. The gain stage steers signal current between the output and a dump to vdd in seven segments sized for 1 dB steps, one thermometer line each.
+
+```
+ rfin_p/n ─┤ppf├─ I± ─┐                     interstage            output
+ 100 Ω diff           ├─┤vm_core├─ out± ─┤ xfmr ├─┤gain_stage├─┤ xfmr ├─ rfout 50 Ω
+           └──── Q± ──┘   ▲       ▲ quad bases            ▲ g[6:0], vg, pd
+         tails, collectors│       │                       │
+                 ┌────────┘ ┌─────┴────┐   ┌──────────────┴─┐
+                 │ idac     │ pol_drive│   │ bias (en)      │── vb, vqh, vql, vg, iref, pd
+                 └──▲───────┴──▲───────┘   └──▲─────────────┘
+                    │ 3.3 V control through 19 level_shifter cells
+        1.2 V logic: idac[6:0], mi, mq, ai, aq, gsw[6:0], en  ◄── decoder (load, rst_n, phase, gain)
+```
+
+## Ports
+
+| Port | Domain | Direction | Range | Function |
+|---|---|---|---|---|
+| rfin_p, rfin_n | RF | in | 25 to 31 GHz, 100 Ω differential, AC coupled | RF input |
+| rfout | RF | out | 25 to 31 GHz, 50 Ω single-ended | RF output, DC at vss through the output transformer |
+| en | 1.2 V logic | in | 0 or vddd | 1 enables, 0 powers down |
+| load | 1.2 V logic | in | rising edge, 10 ns apart at least | latches phase and gain into the decoder |
+| rst_n | 1.2 V logic | in | 0 or vddd | asynchronous reset of the decoder, active low |
+| phase[5:0] | 1.2 V logic | in | 0 to 63 | phase state k, k × 5.625° from state 0 |
+| gain[2:0] | 1.2 V logic | in | 0 to 7 | gain state g, g dB below maximum gain |
+| vdd | supply | in | 3.135 to 3.465 V | analog supply |
+| vddd | supply | in | 1.08 to 1.32 V | logic supply of the decoder and the level shifters' input side |
+| vss | supply | in | 0 V | ground and substrate |
+
+The decoder drives the analog block's control inputs, which are also available for a user who brings other logic:
+
+| Control line | Width | Function |
+|---|---|---|
+| idac | 7 | IDAC code n, n/127 of the tail current to the I path |
+| mi, mq | 1 each | main quad polarity of the I and Q paths, 1 positive |
+| ai, aq | 1 each | auxiliary quad polarity, equal to mi (mq) for the weight-1 ellipse, opposite for 6/8 |
+| gsw | 7 | gain segment k dumped to vdd when gsw[k] is 1 |
+
+## Control and timing
+
+The phase word k selects row k of the state table (`tables/phase_states.csv`), which gives the IDAC code and the four quad polarities. The gain word g sets gsw[k] to 1 for k < g, so gain state g dumps segments 0 to g − 1. The table is the same at every corner and was chosen once, at tt, from the whole circuit's path responses.
+
+The decoder latches phase and gain on the rising edge of load and drives every control line from a register, so each line changes at most once per load and never glitches. A load may come every 10 ns (100 MHz). After the routed decoder's timing at its slow and fast corners with a 5% derate, phase and gain must be stable around the load edge within the setup and hold that the flow reports, and rst_n must not be released within a load edge (its removal is not timed). Reset gives phase state 0 at maximum gain.
+
+en is independent of the decoder. The control lines may change while en is low, and the phaser wakes in the state that they hold.
+
+## Operating modes
+
+- **Enabled.** 9.50 mW from vdd at tt (CI run of commit b7edd36, extracted core). The quads' current does not depend on the state.
+- **Power-down.** en low. Every bias rail is pulled to vss and no resistor stays across the supply; 0.007 to 0.017 µA from vdd over the corners, also after a wake and sleep cycle (same run).
+- **Wake-up.** From en rising to the output within 0.5 dB and 3° of its final value: 11.2, 13.7 and 10.8 ns at tt, ss_cold and ff_hot against the 20 ns of the specification, worst of phase states 0, 16 and 8 at gain 7 (same run, enable bench). The bias rails are precharged first and the DAC reference is released after them. vb is still 50 to 80 mV below its final value when en falls 20.6 ns after rising (see the known limits).
+- **State change.** A load edge moves every changed control line through its level shifter in 0.6 ns (tt) to 1.0 ns (ss_cold). A phase change settles in about 5 ns, because the quad bases wait for the base rails to recover (see the known limits). A change of the gain word draws up to 1.5 pC from vg, which collapses vg and the interstage centre tap for tens of ns (state-change waveforms below). The decoder-driven state-change bench measures the time from the load edge to the output within 0.5 dB and 3° of the new state.
+
+<!-- state step start -->
+| Step (load edge to 0.5 dB and 3° of the new state) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| half turn, phase state 0 to 32 at maximum gain | 5.38 ns | 5.80 ns | 5.25 ns |
+| one state, 32 to 33 at maximum gain | 1.88 ns | 2.30 ns | 1.21 ns |
+| gain state 0 to 7 at phase state 33 | not settled | not settled | not settled |
+| largest voltage across an sg13_hv device over the run | 4.02 V | 3.89 V | 4.16 V |
+
+The decoder drove the phaser in these runs (signoff sim of the state_step bench at each corner before the commit that added it, extracted core, schematic blocks). The half turn is set by the quad bases waiting for vql. The 7 dB gain step is not met: for the whole 6 ns window after its load edge the output sits about 20 dB below its old level, 25 to 36° off, because the switching segments' gate charge collapses vg. The hv peaks of this run are above the hv_overstress row's own bench (state_change) by 0.08 to 0.11 V.
+<!-- state step end -->
+
+## Results
+
+Every row of the specification at every corner, with its limit and the worst margin over the corners. The corners are tt (3.3 V, 27 °C), ss_cold (3.135 V, −40 °C) and ff_hot (3.465 V, 85 °C). The last column says what the row's bench simulates: "extracted core" is the whole circuit with the drawn vm_core's extracted netlist (capacitance only) and the other blocks as schematics with junction areas and wire estimates; "schematic" is a block bench without the core; "model" is the fitted model; RTL and routed are the decoder's benches. A negative margin is a miss, and every miss is listed in the known limits.
+
+<!-- results start -->
+<!-- results end -->
+
+## Error budget
+
+The model (`phaser/model.py`) takes each block's response at its own ports in the whole circuit at one corner: the polyphase filter's I and Q outputs under the pairs' base load, each path's transconductance against code and quad polarity, and the gain stage's steering. It predicts all 64 × 8 states over the band. Against the transistors it agrees within 0.005, 0.12 and 0.11° on the rms phase error at 28 GHz (model bench, signoff sim at tt, ss_cold and ff_hot on the tree of this datasheet, extracted core).
+
+Each part below is what switching that source off in the model takes away, in quadrature, from the model with a table re-selected at that corner. The first line is the cost of using the tt table at the corner instead. A negative part means that the source helps the selection: the pair's compressed gm rounds the ellipses a little. The root sum of squares is close to the whole, so the parts are nearly independent.
+
+<!-- budget start -->
+<!-- budget end -->
+
+The budget makes two things plain. At the corners, most of the error is the tt table meeting a filter whose outputs have moved (the polyphase quadrature error reaches 1.8° at 31 GHz at ss_cold and 2.5° at 25 GHz at ff_hot), and the gain steps and the phase variation over the gain states all come from the gain stage. At tt, a table re-selected from the present circuit would give about 0.22° rather than 0.40°, because the committed table was selected before the last changes to the circuit; it was not regenerated, since the corners set the design's margin. A table selected over the three corners' models at once would bring ff_hot from 1.63 to 1.23° and ss_cold from 1.23 to 0.89°, at the cost of 0.53° at tt and about 0.41 dB of rms gain error at every corner (model, same fits); it was not adopted either, because every row already holds with margin.
+
+## Mismatch
+
+The mismatch row runs the whole phaser at 28 GHz and tt for 30 fixed seeds, with the kit's mismatch models on every device. In the CI run of commit b7edd36 the worst sample gave 1.61°, the mean 0.86° and the standard deviation 0.31°, against 4°. The split among device classes (HBTs, MOS, passives) is in the mismatch note.
+
+## Crossings
+
+Each block bench was run once, outside CI, at the pairings of the ranges that the sign-off corners leave out: slow and cold at the high supply, fast and hot at the low supply, and the passives at the opposite corner to the transistors. No block stopped working; the figures are in the crossings note.
+
+## Decoder
+
+The routed decoder (stock OpenROAD flow of the kit at 10 ns, slow and fast corners, 5% derate) has 174 standard cells with 18 registers, 2,279 µm² of cells on a 14,138 µm² die, 5.49 ns of setup slack, 0.18 ns of hold slack and no routing violation (CI run of commit b7edd36). Its GDS is built in CI and not kept.
+
+## Layout
+
+vm_core is drawn in KLayout from the kit's PCells (`layout/vm_core.py`) in 5,489 µm², with a common-centroid 7:1 layout of each path's quads, I and Q mirrored, and the collector nodes in upper metal at 17.4 fF of wiring each. It is DRC clean and matches its schematic in LVS, and every bench simulates its extracted netlist. The other blocks are not drawn.
+
+![The drawn vector-modulator core](plots/vm_core_layout.png)
+
+## Known limits
+
+Each of these is open in `signoff/pending`, which CI prints, with its recorded attempts in the failure notes.
+
+- **hv overstress on a state change** (3.91, 3.80 and 4.08 V against 3.465 V). When every gain line switches, the gain stage's gate drivers draw 1.5 pC from vg, vg and the interstage centre tap collapse, and the dump gates are pulled 0.6 V below vss while their drains sit at vdd. The level shifters, pol_drive and the IDAC also leave the rails by up to 0.2 V at ff_hot, where the limit equals vdd.
+- **vg recovery after a gain change** (vg_loop_stability). vg does not come back within 0.5% in the 20 ns after the kick at tt and ss_cold, and takes 17.6 ns at ff_hot, against 5 ns. Gain changes therefore settle slowly.
+- **Quad bases on a phase change** (pol_drive_settle, 5.3 to 5.4 ns against 1 ns). The base charge moves vql by 0.38 to 0.48 V and vqh by about 0.24 V, and the rails' followers recover at 20 to 40 µA.
+- **vb at the end of a short enabled window.** vb is 50 to 80 mV low and the IDAC's vcasc 35 to 41 mV high when en falls 20.6 ns after rising; the output is settled by then.
+- **CI time.** 24,860 CPU-seconds for the whole sign-off against the 6,000 that a 2-core machine allows in 120 minutes, because plain Newton cannot find the whole circuit's operating point from scratch.
+- **Peak gain** (stretch row, −12 dB) is met at ff_hot only: −12.7, −13.2 and −11.4 dB.
+
+## Plots
+
+Each plot names the run that made it in its title.
+
+![64 phase states at 28 GHz at the three corners](plots/constellation_28ghz.png)
+
+![rms phase and gain error against frequency at each corner](plots/rms_errors_band.png)
+
+![Model: rms errors over the band for all 8 gain states at each corner](plots/model_rms_errors.png)
+
+![Gain steps at 28 GHz](plots/gain_steps_28ghz.png)
+
+![Wake-up and power-down at tt](plots/wake_up_tt.png)
+
+![State change at tt: state 0 at maximum gain to state 48 at minimum gain and back](plots/state_change_tt.png)
