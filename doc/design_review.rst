@@ -268,6 +268,39 @@ side rather than in its logic.
        must say so.
      - Flow bench, setup and hold at the slow and fast corners with a 5% derate.
 
+Decoder in the analog run
+-------------------------
+
+The state-step bench runs the decoder's RTL in Icarus inside ngspice (d_cosim), so its
+risks are in the hand-over between the two simulators.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Risk
+     - Severity
+     - Handling
+     - Run that covers it
+   * - The Icarus side fails to compile or load and the transient runs on with
+       frozen control lines, or hangs.
+     - serious
+     - The run compiles the RTL first and stops with an error when the compiled file
+       is missing (failure note on the hang).
+     - A hand run with a broken copy of the decoder stopped with exit status 1.
+   * - A load strobe passes through the bridge's undefined band and clocks the
+       registers early, or the outputs never move because of the time unit.
+     - serious
+     - The input bridge has no undefined band, and the wrapper sets a 1 ps time unit
+       (failure note on the frozen outputs). The bench counts control pins that are not
+       at the table's level before each next load.
+     - ``state_step.control_errors``, 0 at every corner.
+   * - A state change through the decoder does not settle.
+     - serious
+     - Found: the 7 dB gain step leaves the output about 20 dB down for the whole
+       window, because vg collapses. Phase steps settle in 1.2 to 5.8 ns.
+     - ``state_step_control`` row (met) and ``state_step_gain`` row (open).
+
 Model
 -----
 

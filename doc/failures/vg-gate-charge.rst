@@ -53,3 +53,24 @@ The quads' collectors must then be kept from rising with ct while the stack is o
 Other ways are gate lines that swing between vg and the source level ct instead of
 vss, which needs about a third of the charge, or a separate driver rail for the gate
 lines with its own reservoir.
+
+**Seen through the decoder.** The state-step bench, with the decoder in d_cosim and a
+28 GHz tone, loads gain state 7 after the two phase steps. For the whole 6 ns window
+after that load edge the output sits about 20 dB below its level at gain state 0, 25 to
+36 deg off, instead of 7 dB down (signoff sim of state_step at tt, ss_cold and ff_hot,
+extracted core, schematic blocks). A gain change therefore does not work until vg is
+back, and the state-change time of a gain step is left out of the datasheet. The
+state_step_gain row, open in signoff/pending, holds it.
+
+**What a reservoir kept through power-down must also do.** This was reasoned from the
+figures above, not simulated. The reservoir must be isolated from vg in power-down
+(vg is clamped to vss there), and its level must be close to vg's final value at every
+corner when it is reconnected. The follower brings vg up at about 0.1 mA and can pull
+it down only at its sink current, so a reservoir of 10 pF that is 0.2 V low adds about
+20 ns to the wake-up, and one that is high takes longer still. A floating reservoir's
+level in the first operating point is set only by junction leakage, so the first
+wake-up from power-down would start from an undefined level. The reservoir therefore
+needs a keeper that holds it at a replica of vg in power-down, within about 50 mV at
+every corner and within the power-down current budget, and the fixed segment's gate
+has to sit on the same rail as the switched gates so that a dip moves every gate of
+the common-gate stage together rather than upsetting the segments' current shares.

@@ -33,7 +33,7 @@ It uses dual-ellipse vector summation. An RC polyphase filter splits the differe
 
 ## Control encoding
 
-The phase word k (0 to 63) selects row k of `tables/phase_states.csv`, which gives the IDAC code and the four quad polarities. The gain word g (0 to 7) gives 1 dB steps below maximum gain: gsw[k] is 1 for k < g, so gain state g dumps segments 0 to g − 1. Every control line is static between state changes; the level shifters take about 0.6 ns (tt) to 0.8 ns (ss_cold) from a logic edge to the 3.3 V line.
+The phase word k (0 to 63) selects row k of `tables/phase_states.csv`, which gives the IDAC code and the four quad polarities. The gain word g (0 to 7) gives 1 dB steps below maximum gain: gsw[k] is 1 for k < g, so gain state g dumps segments 0 to g − 1. Every control line is static between state changes; the level shifters take 0.6 ns (ff_hot) to 1.0 ns (ss_cold) from a logic edge to the 3.3 V line.
 
 ## Decoder
 

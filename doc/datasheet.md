@@ -44,7 +44,7 @@ The decoder drives the analog block's control inputs, which are also available f
 
 The phase word k selects row k of the state table (`tables/phase_states.csv`), which gives the IDAC code and the four quad polarities. The gain word g sets gsw[k] to 1 for k < g, so gain state g dumps segments 0 to g − 1. The table is the same at every corner and was chosen once, at tt, from the whole circuit's path responses.
 
-The decoder latches phase and gain on the rising edge of load and drives every control line from a register, so each line changes at most once per load and never glitches. A load may come every 10 ns (100 MHz). After the routed decoder's timing at its slow and fast corners with a 5% derate, phase and gain must be stable around the load edge within the setup and hold that the flow reports, and rst_n must not be released within a load edge (its removal is not timed). Reset gives phase state 0 at maximum gain.
+The decoder latches phase and gain on the rising edge of load and drives every control line from a register, so each line changes at most once per load and never glitches. A load may come every 10 ns (100 MHz). The flow times the decoder with phase, gain and rst_n arriving 0.5 to 3 ns after a load edge and the outputs given 3 ns outside the block, and the routed decoder meets that with 5.49 ns of setup slack and 0.18 ns of hold slack at its slow and fast corners with a 5% derate (CI run of commit b7edd36). A driver that changes the words in that window after one load edge and holds them until 0.5 ns after the next is inside what was signed off. The release of rst_n is timed against load in the same way, but its removal is not, so rst_n must not be released within a load edge. Reset gives phase state 0 at maximum gain.
 
 en is independent of the decoder. The control lines may change while en is low, and the phaser wakes in the state that they hold.
 
@@ -53,7 +53,7 @@ en is independent of the decoder. The control lines may change while en is low, 
 - **Enabled.** 9.50 mW from vdd at tt (CI run of commit b7edd36, extracted core). The quads' current does not depend on the state.
 - **Power-down.** en low. Every bias rail is pulled to vss and no resistor stays across the supply; 0.007 to 0.017 µA from vdd over the corners, also after a wake and sleep cycle (same run).
 - **Wake-up.** From en rising to the output within 0.5 dB and 3° of its final value: 11.2, 13.7 and 10.8 ns at tt, ss_cold and ff_hot against the 20 ns of the specification, worst of phase states 0, 16 and 8 at gain 7 (same run, enable bench). The bias rails are precharged first and the DAC reference is released after them. vb is still 50 to 80 mV below its final value when en falls 20.6 ns after rising (see the known limits).
-- **State change.** A load edge moves every changed control line through its level shifter in 0.6 ns (tt) to 1.0 ns (ss_cold). A phase change settles in about 5 ns, because the quad bases wait for the base rails to recover (see the known limits). A change of the gain word draws up to 1.5 pC from vg, which collapses vg and the interstage centre tap for tens of ns (state-change waveforms below). The decoder-driven state-change bench measures the time from the load edge to the output within 0.5 dB and 3° of the new state.
+- **State change.** A load edge moves every changed control line through its level shifter in 0.6 ns (ff_hot) to 1.0 ns (ss_cold). A phase change settles in about 5 ns, because the quad bases wait for the base rails to recover (see the known limits). A change of the gain word draws up to 1.5 pC from vg, which collapses vg and the interstage centre tap for tens of ns (state-change waveforms below). The decoder-driven state-change bench measures the time from the load edge to the output within 0.5 dB and 3° of the new state.
 
 <!-- state step start -->
 | Step (load edge to 0.5 dB and 3° of the new state) | tt | ss_cold | ff_hot |
@@ -104,11 +104,12 @@ vm_core is drawn in KLayout from the kit's PCells (`layout/vm_core.py`) in 5,489
 
 ## Known limits
 
-Each of these is open in `signoff/pending`, which CI prints, with its recorded attempts in the failure notes.
+Each of these but the stretch row is open in `signoff/pending`, which CI prints, with its recorded attempts in the failure notes.
 
 - **hv overstress on a state change** (3.91, 3.80 and 4.08 V against 3.465 V). When every gain line switches, the gain stage's gate drivers draw 1.5 pC from vg, vg and the interstage centre tap collapse, and the dump gates are pulled 0.6 V below vss while their drains sit at vdd. The level shifters, pol_drive and the IDAC also leave the rails by up to 0.2 V at ff_hot, where the limit equals vdd.
 - **vg recovery after a gain change** (vg_loop_stability). vg does not come back within 0.5% in the 20 ns after the kick at tt and ss_cold, and takes 17.6 ns at ff_hot, against 5 ns. Gain changes therefore settle slowly.
-- **Quad bases on a phase change** (pol_drive_settle, 5.3 to 5.4 ns against 1 ns). The base charge moves vql by 0.38 to 0.48 V and vqh by about 0.24 V, and the rails' followers recover at 20 to 40 µA.
+- **Quad bases on a phase change** (pol_drive_settle, 5.3 to 5.4 ns against 1 ns). The base charge moves vql by 0.38 to 0.48 V and vqh by about 0.24 V, and the rails' followers recover at 20 to 40 µA. Three attempts in the bias cell (a reservoir between the rails kept through power-down, and two faster pull-downs on vql) came to 5.1 to 5.4 ns at tt.
+- **Gain change** (state_step_gain). A 7 dB gain step through the decoder leaves the output about 20 dB down, 25 to 36° off, for the whole 6 ns window after the load edge, for the same reason as the vg item above. Until vg holds, a gain change must be given tens of ns, and its settling time is not specified.
 - **vb at the end of a short enabled window.** vb is 50 to 80 mV low and the IDAC's vcasc 35 to 41 mV high when en falls 20.6 ns after rising; the output is settled by then.
 - **CI time.** 24,860 CPU-seconds for the whole sign-off against the 6,000 that a 2-core machine allows in 120 minutes, because plain Newton cannot find the whole circuit's operating point from scratch.
 - **Peak gain** (stretch row, −12 dB) is met at ff_hot only: −12.7, −13.2 and −11.4 dB.
