@@ -305,9 +305,9 @@ Model
 -----
 
 The model is only useful if it tracks the transistors at every corner and if it sees a
-slip in a block that the whole circuit hides. Figures from signoff sim of the model
-bench (ss_cold and ff_hot) and the same deck run by hand at tt, extracted vm_core, on
-the tree of this section's commit.
+slip in a block that the whole circuit hides. Figures from the model bench in the CI
+run of commit e4d3305 (extracted vm_core), the planted fault's figures from its run
+in the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -334,7 +334,7 @@ the tree of this section's commit.
      - serious
      - The bench prints the filter's quadrature error at equal tail currents, worst
        over the band (0.21, 1.80 and 2.51 deg), held to 3 deg by a project row. One
-       second-stage resistor at 3 um puts it at 9 to 10 deg at tt.
+       second-stage resistor at 3 um puts it at 9.9, 12.2 and 10.2 deg.
      - ``ppf_quadrature`` row; planted fault.
    * - The budget's parts interact, because the table is re-selected each time a part
        is switched off.

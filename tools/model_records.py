@@ -75,7 +75,11 @@ def summary(corner_rows, label):
         cells.append(str(count))
         lines.append("   * - " + cells[0])
         lines += [f"     - {cell}" for cell in cells[1:]]
-    lines += ["", "Points over a limit (corner, figure, frequency, gain state, value):", ""]
+    lines += ["", "The model's gain steering is the same for every phase state, so the rms errors are equal in",
+              "every gain state up to rounding, and the gain state named is one of equal ones. The limits are",
+              "3 deg, 0.6 dB and 0.5 dB. All 64 x 8 states at 7 points and 3 corners are in the CSV that the",
+              "generator writes under build/.", "",
+              "Points over a limit (corner, figure, frequency, gain state, value):", ""]
     lines += [f"- {corner}, {figure}, {row['freq_ghz']:g} GHz, gain {row['gain_state']}: {row[figure]:.3f}"
               for corner, figure, row in misses] or ["- none"]
     return "\n".join(lines) + "\n"

@@ -91,7 +91,7 @@ def markdown(table, samples, units, kinds, limits, label, benches=None, bounds=N
         cells = [f"{table[(name, corner)]:.4g}" if (name, corner) in table else "" for corner in CORNERS]
         if bounds:
             values = [value for (row, _), value in table.items() if row == name]
-            cells.append(f"{worst_margin(values, bounds[name]):.3g}" if name in bounds else "")
+            cells.append(f"{worst_margin(values, bounds[name]):.4g}" if name in bounds else "")
         netlist = NETLIST_OF_BENCH.get(benches.get(name), kinds[name])
         lines.append(f"| {name} | {limits.get(name, '')} | {' | '.join(cells)} | {units[name]} | {netlist} |")
     lines.append("")

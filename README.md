@@ -78,6 +78,7 @@ The figures below come from the CI run named under the table, at the three corne
 | supply_power | <= 10 | 9.499 |  |  | mW | extracted core |
 | function_sweep | <= 3 | 0.4201 |  |  | deg | extracted core |
 | function_monotonic | >= 64 | 64 | 64 | 64 | steps | extracted core |
+| model_agreement | <= 0.7 | 0.004987 | 0.1212 | 0.1056 | deg | model, fitted to the extracted core |
 | decoder_bench | <= 0 | 0 |  |  | mismatches | RTL |
 | decoder_reset | <= 0 | 0 |  |  | bits | RTL |
 | flow_setup_slack | >= 0 | 5.492 |  |  | ns | routed |
@@ -85,6 +86,9 @@ The figures below come from the CI run named under the table, at the three corne
 | flow_violations | <= 0 | 0 |  |  | violations | routed |
 | rms_phase_error_typical | <= 1.5 (stretch) | 0.3995 |  |  | deg | extracted core |
 | peak_gain | >= -12 (stretch) | -12.69 | -13.2 | -11.36 | dB | extracted core |
+| state_step_control | <= 0 | 0 | 0 | 0 | pins | extracted core |
+| state_step_gain | >= -7.5 <= -6.5 | -19.82 | -19.19 | -20.89 | dB | extracted core |
+| ppf_quadrature | <= 3 | 0.2138 | 1.801 | 2.508 | deg | model, fitted to the extracted core |
 | hv_overstress | <= 3.465 | 3.907 | 3.803 | 4.076 | V | extracted core |
 | collector_current_constant | <= 1 | 0.5849 | 0.4232 | 0.7714 | % | extracted core |
 | hbt_headroom | >= 0.4 | 0.5801 | 0.5303 | 0.629 | V | extracted core |
@@ -97,14 +101,15 @@ The figures below come from the CI run named under the table, at the three corne
 | gain_stage_step_error | <= 0.5 | 0.0993 | 0.1123 | 0.1179 | dB | schematic |
 
 mismatch_rms_phase_error at tt over 30 samples: worst 1.607, mean 0.8645, standard deviation 0.307 deg.
-Figures from the CI run (.ci/run in a clean clone with an empty HOME) of commit b7edd36.
+Figures from the CI run (.ci/run in a clean clone with an empty HOME) of commit e4d3305.
 <!-- results end -->
 
 Every row is met at every corner in that run except the ones listed in `signoff/pending`, which CI prints:
 
 - hv_overstress, 3.91, 3.80 and 4.08 V against 3.465 V. When the gain lines switch, the gain stage's gate drivers draw 1.5 pC from vg, vg and the interstage centre tap collapse, and the dump gates are pulled 0.6 V below vss. The level shifters, pol_drive and the IDAC also leave the rails by up to 0.2 V at ff_hot, where the limit equals vdd.
 - vg_loop_stability. The bias bench now takes that 1.5 pC from vg (it took 60 fC before), and vg does not come back within 0.5% by the end of the 20 ns after the kick at tt and ss_cold (printed as 1000 ns); it takes 17.6 ns at ff_hot.
-- pol_drive_settle, 5.3 to 5.4 ns against 1 ns. The polarity-driver bench now drives the drawn core's quad bases from the real bias rails, and the base charge moves vql by 0.38 to 0.48 V and vqh by about 0.24 V when the bits switch; the rails' followers bring them back at 20 to 40 uA. A phase state change therefore settles in about 5 ns.
+- pol_drive_settle, 5.3 to 5.4 ns against 1 ns. The polarity-driver bench drives the drawn core's quad bases from the real bias rails, and the base charge moves vql by 0.38 to 0.48 V and vqh by about 0.24 V when the bits switch; the rails' followers bring them back at 20 to 40 uA. Three attempts in the bias cell came to 5.1 to 5.4 ns at tt. A half-turn phase step therefore settles in 5.3 to 5.8 ns.
+- state_step_gain, −19.8, −19.2 and −20.9 dB against −7 ± 0.5 dB. Through the decoder, a 7 dB gain step leaves the output about 20 dB down and 25 to 36° off for the whole 6 ns window after the load, because the switching segments' gate charge collapses vg, the same cause as hv_overstress and vg_loop_stability.
 - peak_gain, a stretch row, is met at ff_hot only.
 
 The benches also print figures that no row holds, from the same CI run (extracted core):
@@ -122,6 +127,8 @@ The benches also print figures that no row holds, from the same CI run (extracte
 | collector-node capacitance | vm_core_blk | 66.3 | 71.0 | 60.7 | fF |
 | auxiliary weight, inverted over in phase (ideal 0.75) | vm_core_blk | 0.744 | 0.743 | 0.745 | |
 | rise of vql when mi and ai switch | pol_drive_blk | 436 | 381 | 477 | mV |
+| load edge to 0.5 dB and 3° of the new state, half turn / one state, through the decoder | state_step | 5.38 / 1.88 | 5.80 / 2.30 | 5.25 / 1.21 | ns |
+| largest voltage across an sg13_hv device while the decoder steps | state_step | 4.02 | 3.89 | 4.16 | V |
 
 The lowest HBT collector-emitter voltage over the enabled operating points that the enable bench prints (down to -0.23 V at ss_cold) belongs to the pair of a path with no tail current, whose tail floats a little above its collectors; the conducting devices are judged by hbt_headroom. The bias settle figure reads the whole enabled window at every corner, because vb is still 50 to 80 mV below its final value and the IDAC's vcasc 35 to 41 mV above it when en falls (open item vb_settling).
 
@@ -140,11 +147,11 @@ make sweep        # installs what is needed, sweeps all 64 x 8 states at tt and 
 bash .ci/run      # installs what is needed, runs the unit tests and the whole sign-off
 ```
 
-The CI run named under the results table (commit b7edd36, a clean clone with an empty HOME) ended with SIGNOFF OPEN for the phaser configuration and SIGNOFF PASS for vm_core (DRC clean, LVS matching, the planted layout fault caught, phase bench on the extracted core at 0.40, 1.13 and 1.51 deg), and exit 0. It took 3,804 s of wall time on 8 cores and 24,860 CPU-seconds (user plus system of every child, as .ci/run prints them); the run before it, of commit ad870b1, without the polarity-driver bench's real neighbours, took 20,596. That is four times the 6,000 CPU-seconds that would let CI finish within its 120 minutes on a 2-core machine: at that count a 2-core run would take about 12,400 s, so the run pinned to two cores (`taskset -c 0,1 bash .ci/run`) was not made. Nearly all of it is about 5,000 operating points of the whole circuit or the vm_core block bench, which plain Newton cannot find from scratch, and the transients of the enable and polarity-driver benches. Stepping gmin down by 3 instead of 10 took about a quarter off each operating point with the same figures; the other attempts are in the operating-point note in `doc/failures/`, and the budget is the open item cpu_budget in `signoff/pending`.
+The CI run named under the results table (commit e4d3305, a clean clone with an empty HOME) ended with SIGNOFF OPEN for the phaser configuration (every miss is on the pending list, and the three planted faults of that configuration were caught) and SIGNOFF PASS for vm_core (DRC clean, LVS matching, the planted layout fault caught, phase bench on the extracted core at 0.40, 1.13 and 1.51 deg), and exit 0. It took 4,911 s of wall time on 8 cores, sharing them for its first hour with the run of the commit before it, and 29,278 CPU-seconds (user plus system of every child, as .ci/run prints them). The run of that commit before it (d0e5cdc, the same circuit without the state-step bench in CI) took 4,565 s and 26,589 CPU-seconds, and the run of b7edd36, before the model and state-step benches, 24,860. That is about five times the 6,000 CPU-seconds that would let CI finish within its 120 minutes on a 2-core machine: at that count a 2-core run would take about 14,600 s, so the run pinned to two cores (`taskset -c 0,1 bash .ci/run`) was not made. Nearly all of it is about 5,500 operating points of the whole circuit or the vm_core block bench, which plain Newton cannot find from scratch, and the transients of the enable, state-step and polarity-driver benches. Stepping gmin down by 3 instead of 10 took about a quarter off each operating point with the same figures; the other attempts are in the operating-point note in `doc/failures/`, and the budget is the open item cpu_budget in `signoff/pending`.
 
 The sign-off command `signoff` is a required tool and comes with the machine, as do ngspice 45, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `make check` runs `pytest`, draws vm_core (`make layout`, into `build/gds/`, never committed) and then runs `signoff run` whole on each configuration in `signoff/`: `phaser.toml` (every row of the specification, kind models) and `vm_core.toml` (the drawn core: DRC, LVS, extraction and the phase bench on its extracted netlist, kind analog). The last line that `signoff` prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is on the pending list, `signoff/pending`, which CI prints.
 
-Longer runs are make targets outside CI: `make paths` and `make table` rebuild the state table, `make crossings` runs the block benches at the crossings of the supply, temperature and process ranges, and `tools/mismatch_split.py` splits the mismatch among device classes.
+Longer runs are make targets outside CI: `make records` writes the model's records over the band at every corner, `make plots` draws the datasheet's plots from a run, `make paths` and `make table` rebuild the state table, `make crossings` runs the block benches at the crossings of the supply, temperature and process ranges, and `tools/mismatch_split.py` splits the mismatch among device classes.
 
 ## Layout of the repository
 

@@ -44,13 +44,13 @@ The decoder drives the analog block's control inputs, which are also available f
 
 The phase word k selects row k of the state table (`tables/phase_states.csv`), which gives the IDAC code and the four quad polarities. The gain word g sets gsw[k] to 1 for k < g, so gain state g dumps segments 0 to g − 1. The table is the same at every corner and was chosen once, at tt, from the whole circuit's path responses.
 
-The decoder latches phase and gain on the rising edge of load and drives every control line from a register, so each line changes at most once per load and never glitches. A load may come every 10 ns (100 MHz). The flow times the decoder with phase, gain and rst_n arriving 0.5 to 3 ns after a load edge and the outputs given 3 ns outside the block, and the routed decoder meets that with 5.49 ns of setup slack and 0.18 ns of hold slack at its slow and fast corners with a 5% derate (CI run of commit b7edd36). A driver that changes the words in that window after one load edge and holds them until 0.5 ns after the next is inside what was signed off. The release of rst_n is timed against load in the same way, but its removal is not, so rst_n must not be released within a load edge. Reset gives phase state 0 at maximum gain.
+The decoder latches phase and gain on the rising edge of load and drives every control line from a register, so each line changes at most once per load and never glitches. A load may come every 10 ns (100 MHz). The flow times the decoder with phase, gain and rst_n arriving 0.5 to 3 ns after a load edge and the outputs given 3 ns outside the block, and the routed decoder meets that with 5.49 ns of setup slack and 0.18 ns of hold slack at its slow and fast corners with a 5% derate (CI run of commit e4d3305). A driver that changes the words in that window after one load edge and holds them until 0.5 ns after the next is inside what was signed off. The release of rst_n is timed against load in the same way, but its removal is not, so rst_n must not be released within a load edge. Reset gives phase state 0 at maximum gain.
 
 en is independent of the decoder. The control lines may change while en is low, and the phaser wakes in the state that they hold.
 
 ## Operating modes
 
-- **Enabled.** 9.50 mW from vdd at tt (CI run of commit b7edd36, extracted core). The quads' current does not depend on the state.
+- **Enabled.** 9.50 mW from vdd at tt (CI run of commit e4d3305, extracted core). The quads' current does not depend on the state.
 - **Power-down.** en low. Every bias rail is pulled to vss and no resistor stays across the supply; 0.007 to 0.017 µA from vdd over the corners, also after a wake and sleep cycle (same run).
 - **Wake-up.** From en rising to the output within 0.5 dB and 3° of its final value: 11.2, 13.7 and 10.8 ns at tt, ss_cold and ff_hot against the 20 ns of the specification, worst of phase states 0, 16 and 8 at gain 7 (same run, enable bench). The bias rails are precharged first and the DAC reference is released after them. vb is still 50 to 80 mV below its final value when en falls 20.6 ns after rising (see the known limits).
 - **State change.** A load edge moves every changed control line through its level shifter in 0.6 ns (ff_hot) to 1.0 ns (ss_cold). A phase change settles in about 5 ns, because the quad bases wait for the base rails to recover (see the known limits). A change of the gain word draws up to 1.5 pC from vg, which collapses vg and the interstage centre tap for tens of ns (state-change waveforms below). The decoder-driven state-change bench measures the time from the load edge to the output within 0.5 dB and 3° of the new state.
@@ -63,7 +63,7 @@ en is independent of the decoder. The control lines may change while en is low, 
 | gain state 0 to 7 at phase state 33 | not settled | not settled | not settled |
 | largest voltage across an sg13_hv device over the run | 4.02 V | 3.89 V | 4.16 V |
 
-The decoder drove the phaser in these runs (signoff sim of the state_step bench at each corner before the commit that added it, extracted core, schematic blocks). The half turn is set by the quad bases waiting for vql. The 7 dB gain step is not met: for the whole 6 ns window after its load edge the output sits about 20 dB below its old level, 25 to 36° off, because the switching segments' gate charge collapses vg. The hv peaks of this run are above the hv_overstress row's own bench (state_change) by 0.08 to 0.11 V.
+The decoder drove the phaser in these runs (state_step bench in the CI run of commit e4d3305, extracted core, schematic blocks); every control pin was at the table's level before each next load (state_step_control row). The half turn is set by the quad bases waiting for vql. The 7 dB gain step is not met: for the whole 6 ns window after its load edge the output sits about 20 dB below its old level, 25 to 36° off, because the switching segments' gate charge collapses vg. The hv peaks of this run are above the hv_overstress row's own bench (state_change) by 0.08 to 0.11 V, and an HBT's emitter-base junction is reverse biased by up to 0.88, 0.67 and 1.05 V during the steps, which no row holds (0.31 V at the en edges).
 <!-- state step end -->
 
 ## Results
@@ -71,22 +71,69 @@ The decoder drove the phaser in these runs (signoff sim of the state_step bench 
 Every row of the specification at every corner, with its limit and the worst margin over the corners. The corners are tt (3.3 V, 27 °C), ss_cold (3.135 V, −40 °C) and ff_hot (3.465 V, 85 °C). The last column says what the row's bench simulates: "extracted core" is the whole circuit with the drawn vm_core's extracted netlist (capacitance only) and the other blocks as schematics with junction areas and wire estimates; "schematic" is a block bench without the core; "model" is the fitted model; RTL and routed are the decoder's benches. A negative margin is a miss, and every miss is listed in the known limits.
 
 <!-- results start -->
+| Row | Limit | tt | ss_cold | ff_hot | Worst margin | Unit | Netlist |
+|---|---|---|---|---|---|---|---|
+| rms_phase_error | <= 3 | 0.3995 | 1.132 | 1.515 | 1.485 | deg | extracted core |
+| rms_gain_error | <= 0.6 | 0.3602 | 0.3317 | 0.4006 | 0.1994 | dB | extracted core |
+| gain_step_error | <= 0.5 | 0.1346 | 0.197 | 0.07993 | 0.303 | dB | extracted core |
+| mismatch_rms_phase_error | <= 4 | 1.607 |  |  | 2.393 | deg | extracted core |
+| settle_time | <= 20 | 11.18 | 13.7 | 10.84 | 6.304 | ns | extracted core |
+| powerdown_current | <= 2 | 0.007418 | 0.01374 | 0.01737 | 1.983 | uA | extracted core |
+| hbt_vce | <= 1.5 | 1.372 | 1.237 | 1.46 | 0.04045 | V | extracted core |
+| supply_power | <= 10 | 9.499 |  |  | 0.501 | mW | extracted core |
+| function_sweep | <= 3 | 0.4201 |  |  | 2.58 | deg | extracted core |
+| function_monotonic | >= 64 | 64 | 64 | 64 | 0 | steps | extracted core |
+| model_agreement | <= 0.7 | 0.004987 | 0.1212 | 0.1056 | 0.5788 | deg | model, fitted to the extracted core |
+| decoder_bench | <= 0 | 0 |  |  | 0 | mismatches | RTL |
+| decoder_reset | <= 0 | 0 |  |  | 0 | bits | RTL |
+| flow_setup_slack | >= 0 | 5.492 |  |  | 5.492 | ns | routed |
+| flow_hold_slack | >= 0 | 0.1817 |  |  | 0.1817 | ns | routed |
+| flow_violations | <= 0 | 0 |  |  | 0 | violations | routed |
+| rms_phase_error_typical | <= 1.5 (stretch) | 0.3995 |  |  | 1.1 | deg | extracted core |
+| peak_gain | >= -12 (stretch) | -12.69 | -13.2 | -11.36 | -1.198 | dB | extracted core |
+| state_step_control | <= 0 | 0 | 0 | 0 | 0 | pins | extracted core |
+| state_step_gain | >= -7.5 <= -6.5 | -19.82 | -19.19 | -20.89 | -13.39 | dB | extracted core |
+| ppf_quadrature | <= 3 | 0.2138 | 1.801 | 2.508 | 0.4922 | deg | model, fitted to the extracted core |
+| hv_overstress | <= 3.465 | 3.907 | 3.803 | 4.076 | -0.6106 | V | extracted core |
+| collector_current_constant | <= 1 | 0.5849 | 0.4232 | 0.7714 | 0.2286 | % | extracted core |
+| hbt_headroom | >= 0.4 | 0.5801 | 0.5303 | 0.629 | 0.1303 | V | extracted core |
+| idac_sink_saturation | >= 0.02 | 0.08328 | 0.07613 | 0.07519 | 0.05519 | V | schematic |
+| collector_pole | >= 35 | 37.31 | 35.94 | 41.65 | 0.9414 | GHz | extracted core |
+| level_shifter_delay | <= 1000 | 720.8 | 989.6 | 622.6 | 10.37 | ps | schematic |
+| pol_drive_settle | <= 1000 | 5374 | 5397 | 5338 | -4397 | ps | schematic |
+| vg_loop_startup | <= 20 | 8.376 | 12.95 | 6.423 | 7.052 | ns | schematic |
+| vg_loop_stability | <= 5 | 1000 | 1000 | 17.57 | -995 | ns | schematic |
+| gain_stage_step_error | <= 0.5 | 0.0993 | 0.1123 | 0.1179 | 0.3821 | dB | schematic |
+
+mismatch_rms_phase_error at tt over 30 samples: worst 1.607, mean 0.8645, standard deviation 0.307 deg.
+Figures from the CI run (.ci/run in a clean clone with an empty HOME) of commit e4d3305.
 <!-- results end -->
 
 ## Error budget
 
-The model (`phaser/model.py`) takes each block's response at its own ports in the whole circuit at one corner: the polyphase filter's I and Q outputs under the pairs' base load, each path's transconductance against code and quad polarity, and the gain stage's steering. It predicts all 64 × 8 states over the band. Against the transistors it agrees within 0.005, 0.12 and 0.11° on the rms phase error at 28 GHz (model bench, signoff sim at tt, ss_cold and ff_hot on the tree of this datasheet, extracted core).
+The model (`phaser/model.py`) takes each block's response at its own ports in the whole circuit at one corner: the polyphase filter's I and Q outputs under the pairs' base load, each path's transconductance against code and quad polarity, and the gain stage's steering. It predicts all 64 × 8 states over the band. Against the transistors it agrees within 0.005, 0.12 and 0.11° on the rms phase error at 28 GHz, and its path fit leaves 0.13 to 0.15% of the largest response (model bench in the CI run of commit e4d3305, extracted core). All 64 × 8 states over the band at every corner, with every point over a limit, are in the model's records, made by `make records`.
 
-Each part below is what switching that source off in the model takes away, in quadrature, from the model with a table re-selected at that corner. The first line is the cost of using the tt table at the corner instead. A negative part means that the source helps the selection: the pair's compressed gm rounds the ellipses a little. The root sum of squares is close to the whole, so the parts are nearly independent.
+Each part below is what switching that source off in the model takes away, in quadrature, from the model with a table re-selected at that corner. The first line is the cost of using the tt table at the corner instead. A negative part means that the source helps the selection: the pair's compressed gm rounds the ellipses a little. For the phase error the root sum of squares is within 0.05° of the whole, so the parts are nearly independent. For the gain error it falls 0.05 to 0.12 dB short, because most of the gain ripple belongs to the two ellipses themselves and stays whichever part is switched off. Gain-stage coupling is zero in these columns because the model's steering is the same for every phase state; it is the whole of the gain-step error (0.13, 0.20 and 0.08 dB at 28 GHz) and of the phase variation over the gain states (0.82, 0.94 and 0.85°).
 
 <!-- budget start -->
+| Part | tt phase (deg) | tt gain (dB) | ss_cold phase (deg) | ss_cold gain (dB) | ff_hot phase (deg) | ff_hot gain (dB) |
+|---|---|---|---|---|---|---|
+| tt table used at this corner | 0.34 | 0.065 | 1.03 | -0.103 | 1.36 | 0.239 |
+| I/Q imbalance | 0.17 | 0.037 | 0.65 | -0.091 | 0.89 | -0.106 |
+| IDAC quantisation | 0.05 | 0.177 | 0.11 | 0.203 | -0.15 | -0.092 |
+| gm nonlinearity | -0.18 | -0.139 | 0.11 | 0.096 | -0.44 | -0.212 |
+| gain-stage coupling | 0.00 | 0.000 | 0.00 | 0.000 | 0.00 | 0.000 |
+| root sum of squares | 0.42 | 0.237 | 1.22 | 0.263 | 1.68 | 0.349 |
+| model, committed table | 0.40 | 0.359 | 1.23 | 0.332 | 1.63 | 0.396 |
+
+Model fitted in the CI run of commit e4d3305, extracted vm_core; rms errors are the worst over 25 to 31 GHz at maximum gain.
 <!-- budget end -->
 
 The budget makes two things plain. At the corners, most of the error is the tt table meeting a filter whose outputs have moved (the polyphase quadrature error reaches 1.8° at 31 GHz at ss_cold and 2.5° at 25 GHz at ff_hot), and the gain steps and the phase variation over the gain states all come from the gain stage. At tt, a table re-selected from the present circuit would give about 0.22° rather than 0.40°, because the committed table was selected before the last changes to the circuit; it was not regenerated, since the corners set the design's margin. A table selected over the three corners' models at once would bring ff_hot from 1.63 to 1.23° and ss_cold from 1.23 to 0.89°, at the cost of 0.53° at tt and about 0.41 dB of rms gain error at every corner (model, same fits); it was not adopted either, because every row already holds with margin.
 
 ## Mismatch
 
-The mismatch row runs the whole phaser at 28 GHz and tt for 30 fixed seeds, with the kit's mismatch models on every device. In the CI run of commit b7edd36 the worst sample gave 1.61°, the mean 0.86° and the standard deviation 0.31°, against 4°. The split among device classes (HBTs, MOS, passives) is in the mismatch note.
+The mismatch row runs the whole phaser at 28 GHz and tt for 30 fixed seeds, with the kit's mismatch models on every device. In the CI run of commit e4d3305 the worst sample gave 1.61°, the mean 0.86° and the standard deviation 0.31°, against 4°. The split among device classes (HBTs, MOS, passives) is in the mismatch note.
 
 ## Crossings
 
@@ -94,7 +141,7 @@ Each block bench was run once, outside CI, at the pairings of the ranges that th
 
 ## Decoder
 
-The routed decoder (stock OpenROAD flow of the kit at 10 ns, slow and fast corners, 5% derate) has 174 standard cells with 18 registers, 2,279 µm² of cells on a 14,138 µm² die, 5.49 ns of setup slack, 0.18 ns of hold slack and no routing violation (CI run of commit b7edd36). Its GDS is built in CI and not kept.
+The routed decoder (stock OpenROAD flow of the kit at 10 ns, slow and fast corners, 5% derate) has 174 standard cells with 18 registers, 2,279 µm² of cells on a 14,138 µm² die, 5.49 ns of setup slack, 0.18 ns of hold slack and no routing violation (CI run of commit e4d3305). Its GDS is built in CI and not kept.
 
 ## Layout
 
@@ -111,7 +158,7 @@ Each of these but the stretch row is open in `signoff/pending`, which CI prints,
 - **Quad bases on a phase change** (pol_drive_settle, 5.3 to 5.4 ns against 1 ns). The base charge moves vql by 0.38 to 0.48 V and vqh by about 0.24 V, and the rails' followers recover at 20 to 40 µA. Three attempts in the bias cell (a reservoir between the rails kept through power-down, and two faster pull-downs on vql) came to 5.1 to 5.4 ns at tt.
 - **Gain change** (state_step_gain). A 7 dB gain step through the decoder leaves the output about 20 dB down, 25 to 36° off, for the whole 6 ns window after the load edge, for the same reason as the vg item above. Until vg holds, a gain change must be given tens of ns, and its settling time is not specified.
 - **vb at the end of a short enabled window.** vb is 50 to 80 mV low and the IDAC's vcasc 35 to 41 mV high when en falls 20.6 ns after rising; the output is settled by then.
-- **CI time.** 24,860 CPU-seconds for the whole sign-off against the 6,000 that a 2-core machine allows in 120 minutes, because plain Newton cannot find the whole circuit's operating point from scratch.
+- **CI time.** 29,278 CPU-seconds for the whole sign-off (CI run of commit e4d3305) against the 6,000 that a 2-core machine allows in 120 minutes, because plain Newton cannot find the whole circuit's operating point from scratch.
 - **Peak gain** (stretch row, −12 dB) is met at ff_hot only: −12.7, −13.2 and −11.4 dB.
 
 ## Plots
