@@ -272,7 +272,8 @@ Decoder in the analog run
 -------------------------
 
 The state-step bench runs the decoder's RTL in Icarus inside ngspice (d_cosim), so its
-risks are in the hand-over between the two simulators.
+risks are in the hand-over between the two simulators. Figures from the CI run of
+commit e4d3305 (extracted vm_core, schematic blocks).
 
 .. list-table::
    :header-rows: 1

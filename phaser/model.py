@@ -218,7 +218,7 @@ def fit_filter(share_i, base_i, base_q):
     return Filter(*columns)
 
 
-def fit_paths(data, flt):
+def fit_paths(data):
     """Fit the shared transfer and both paths to the path responses at the fit codes.
 
     Each path is divided by its measured filter output, so the fit sees the core alone.
@@ -272,7 +272,7 @@ def fit(data):
     """The model at one corner from its bench data."""
     share = data.codes / statetable.FULL_SCALE
     flt = fit_filter(share, data.base_i, data.base_q)
-    shared, path_i, path_q, residual = fit_paths(data, flt)
+    shared, path_i, path_q, residual = fit_paths(data)
     return Phaser(data.frequency, flt, path_i, path_q, shared, data.steering,
                   notes={"path_fit_residual_pct": 100.0 * residual})
 

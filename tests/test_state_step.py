@@ -106,19 +106,12 @@ def test_wrong_control_line_counted(tmp_path):
     assert post.state_step_figures(tmp_path)["control_errors"] == 4
 
 
-def test_missing_load_strobe_fails(tmp_path):
+@pytest.mark.parametrize("missing", ["load_in", "gsw3"])
+def test_missing_waveform_fails(tmp_path, missing):
     data = step_waveforms()
-    del data["v(load_in)"]
+    del data[f"v({missing})"]
     write_bench(tmp_path, data)
-    with pytest.raises(post.BenchDataError, match="load_in"):
-        post.state_step_figures(tmp_path)
-
-
-def test_missing_control_line_fails(tmp_path):
-    data = step_waveforms()
-    del data["v(gsw3)"]
-    write_bench(tmp_path, data)
-    with pytest.raises(post.BenchDataError, match="gsw3"):
+    with pytest.raises(post.BenchDataError, match=missing):
         post.state_step_figures(tmp_path)
 
 
