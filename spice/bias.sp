@@ -53,7 +53,7 @@ xsink_diode ngate ngate vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p 
 xsink_vb vb ngate vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 40 uA, 2 pF of load
 xsink_vqh vqh ngate vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 40 uA
 xsink_vql vql ngate vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 20 uA
-xsink_loop loop_gate ngate vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 40 uA
+xsink_loop loop_gate ngate vss vss sg13_hv_nmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; 80 uA, 200 uA from the pass device when vg dips
 xsink_level vg_in ngate vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 10 uA
 
 * BASE RAILS
@@ -86,13 +86,16 @@ xvg_level vg_in vg_in vg_rep vdd sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p
 
 * No NMOS follower fits under vdd here, so vg is a flipped voltage follower: the sense PMOS
 * runs at the level PMOS's density and the pass PMOS closes the loop through loop_gate.
-* The mirror diode on loop_gate cuts the loop gain to two and puts the dominant pole at vg,
-* which damps a gate-charge kick (110 deg of phase margin or more at every corner). Without it the loop
-* had 33 deg and rang for 6 ns. The diode is switched out during the start window, so vg
-* charges through the whole pass device rather than twice the sink current.
-xvg_sense loop_gate vg_in vg vdd sg13_hv_pmos w=5.4u l=0.6u ng=2 as=1.28p ad=1.28p ps=10.2u pd=10.2u ; 27 uA, two thirds of the sink
-xvg_pass vg loop_gate vdd vdd sg13_hv_pmos w=16u l=0.6u ng=4 as=3.8p ad=3.8p ps=25.5u pd=25.5u ; 27 uA, twice the diode
-xvg_mirror loop_drain loop_gate vdd vdd sg13_hv_pmos w=8u l=0.6u ng=2 as=1.9p ad=1.9p ps=15.1u pd=15.1u ; 13 uA, loop gain of two
+* The mirror diode on loop_gate sets the loop gain to 2.5 and, with the 1 pF reservoir
+* below, puts the dominant pole at vg. When the gain lines draw their 0.52 pC, the sense
+* PMOS lets go, the whole 80 uA sink flows in the diode and the pass device adds 2.5 times
+* that; the first cut (gain 2, 40 uA) could add only 80 uA and left vg 2.5 V down for tens
+* of ns. Gains of 4 to 16, with reservoirs of 0.6 to 8.6 pF, rang or overshot by more than
+* the 0.5% window (bias block bench at tt, ss_cold and ff_hot, scratch runs). The diode is
+* switched out during the start window, so vg charges through the whole pass device.
+xvg_sense loop_gate vg_in vg vdd sg13_hv_pmos w=11.4u l=0.6u ng=2 as=2.71p ad=2.71p ps=21.5u pd=21.5u ; 57 uA, the level PMOS's density
+xvg_pass vg loop_gate vdd vdd sg13_hv_pmos w=16u l=0.6u ng=4 as=3.8p ad=3.8p ps=25.5u pd=25.5u ; 57 uA, 2.5 times the diode; wide for the 0.36 V of headroom at ss_cold
+xvg_mirror loop_drain loop_gate vdd vdd sg13_hv_pmos w=6.4u l=0.6u ng=1 as=2.18p ad=2.18p ps=13.5u pd=13.5u ; 23 uA, loop gain of 2.5
 xvg_mirror_switch loop_gate start_window loop_drain vdd sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drain side, no mirror error
 
 * Until iref is released the sense gate is pulled a little below its final level, so vg
@@ -118,6 +121,12 @@ xwire_vb vb vss cparasitic c=20f
 xwire_vqh vqh vss cparasitic c=20f
 xwire_vql vql vss cparasitic c=20f
 xwire_vg vg vss cparasitic c=20f
+* vg reservoir: the gain lines draw 0.52 pC when all seven switch, which leaves a dip of
+* about 300 mV on the 1.6 pF at vg instead of about 800 mV on the 0.6 pF of gates and wires.
+* Every gate of the gain stage sits on vg, so a dip moves them together and the segments
+* keep their shares. A larger reservoir held the dip lower but slowed vg at wake-up (1.8 pF
+* instead of 1.0 pF took vg_settle at ss_cold from 14 to 27 ns, scratch runs).
+xreserve_vg vg vss cap_cmim w=25.5u l=25.5u ; 1.0 pF
 xwire_iref iref vss cparasitic c=20f
 xwire_pgate pgate vss cparasitic c=10f
 .ends bias

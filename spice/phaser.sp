@@ -40,6 +40,6 @@ xvm ip in qp qn tail_i tail_q col_ip col_in col_qp col_qn bmi_p bmi_n bai_p bai_
 * vm_core, for the highest peak gain with the gain spread within 1.75 dB over 25 to
 * 31 GHz at every corner.
 xinter vm_p vm_n ct gs_p gs_n ct interstage
-xgs gs_p gs_n ct vg pd g6 g5 g4 g3 g2 g1 g0 go_p go_n vdd vss gain_stage
+xgs gs_p gs_n ct vg vb pd g6 g5 g4 g3 g2 g1 g0 go_p go_n vdd vss gain_stage
 xout go_p go_n vdd rfout vss out_ct output_transformer
 .ends phaser

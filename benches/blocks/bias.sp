@@ -38,10 +38,11 @@ cload_vql vql 0 0.5p
 cload_vg vg 0 0.6p
 rload_vqh vqh 0 300k
 
-* Gain-stage gate kick: off in the wake-up run; in the second run 1.5 pC leaves vg in
+* Gain-stage gate kick: off in the wake-up run; in the second run 0.52 pC leaves vg in
 * 1 ns, 45 ns after en rises. That is the charge that the gain stage's gate drivers draw
-* from vg when all seven segments switch (1.52 pC at tt, gain stage alone with vg held
-* by an ideal source and the gain lines switched in 100 ps; a scratch bench, not kept).
+* from vg when all seven segments switch (0.52 pC at tt, gain stage alone with vg held
+* by an ideal source and the gain lines switched in 100 ps either way; a scratch bench,
+* not kept).
 ikick vg 0 pulse(0 0 50n 100p 100p 1n 200n)
 
 * held tails and collector nodes
@@ -126,7 +127,7 @@ echo "enabled_current_ma = $&enabled_ma"
 * en held high from 5 ns, the kick at 50 ns, vg judged against its level just before it
 let vddd_level = @vlogic[dc]
 alter @venable[pulse] = [ 0 $&vddd_level 5n 100p 100p 90n 200n ]
-alter @ikick[pulse] = [ 0 1.5m 50n 100p 100p 1n 200n ]
+alter @ikick[pulse] = [ 0 0.52m 50n 100p 100p 1n 200n ]
 tran 10p 70n
 meas tran vg_before find v(vg) at=49.9n
 meas tran vg_low min v(vg) from=50n to=60n

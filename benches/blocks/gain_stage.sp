@@ -16,6 +16,10 @@ Bvg vg 0 v=v(replica_gate)*v(vg_scale)
 
 Vpd pd 0 0
 
+* vb, the catch reference of the gate lines, at the bias cell's tt level (bias block
+* bench at tt, 1.195 V)
+Vvb vb 0 1.195
+
 * GAIN WORD
 Vg6 g6 0 0
 Vg5 g5 0 0
@@ -38,7 +42,7 @@ Csource_n vm_n 0 126f
 
 * TRANSFORMERS AND LOAD
 Xinter vm_p vm_n ct src_p src_n ct interstage
-Xdut src_p src_n ct vg pd g6 g5 g4 g3 g2 g1 g0 out_p out_n vdd 0 gain_stage
+Xdut src_p src_n ct vg vb pd g6 g5 g4 g3 g2 g1 g0 out_p out_n vdd 0 gain_stage
 Xout out_p out_n vdd rfout 0 out_ct output_transformer
 Rload rfout 0 50
 

@@ -65,7 +65,7 @@ xdut mi_h mq_h ai_h aq_h vqh_pol vql bmi_p bmi_n bai_p bai_n bmq_p bmq_n baq_p b
 vsupply_pol vdd_pol 0 {vdd} ; the drivers' own supply, so their current is read alone
 vsense_vqh vqh vqh_pol dc 0
 xinter out_p out_n ct gs_p gs_n ct interstage
-xgain gs_p gs_n ct vg pd g g g g g g g go_p go_n vdd 0 gain_stage
+xgain gs_p gs_n ct vg vb pd g g g g g g g go_p go_n vdd 0 gain_stage
 xout go_p go_n vdd rfout 0 out_ct output_transformer
 rload rfout 0 50
 

@@ -66,7 +66,7 @@ vsense_qp col_qp dac_qp dc 0
 vsense_qn col_qn dac_qn dc 0
 xpol mi_h mq_h ai_h aq_h vqh vql bmi_p bmi_n bai_p bai_n bmq_p bmq_n baq_p baq_n vdd 0 pol_drive
 xinter out_p out_n ct gs_p gs_n ct interstage
-xgain gs_p gs_n ct vg pd g g g g g g g go_p go_n vdd 0 gain_stage
+xgain gs_p gs_n ct vg vb pd g g g g g g g go_p go_n vdd 0 gain_stage
 xout go_p go_n vdd rfout 0 out_ct output_transformer
 rload rfout 0 50
 iprobe col_ip 0 dc 0 ac 0

@@ -111,6 +111,32 @@ peak gain -13.0546 dB, gain spread 1.00457 dB), and the 832 complex responses di
 by at most 1e-12 V. ``.option noopiter gminfactor=3`` is now in benches/solver.inc and
 is read by every whole-circuit bench and by the vm_core and polarity-driver block benches.
 
+**Attempt: seeds by block, and KLU again.** A scratch copy of the phase bench of the CI
+run of commit e4d3305 at tt (extracted vm_core) was run with plain Newton only
+(``gminsteps=0 srcsteps=0``, optran off, ``itl1=300``) and nodesets taken from the
+solutions of states 0, 5, 21, 33, 42 and 63:
+
+=====================================================  =============================
+Nodesets                                               Plain Newton, state 0
+=====================================================  =============================
+none                                                   fails (states 5, 21, 33 too)
+328 nets that move by less than 20 mV over the six     fails (and on 5 more states)
+those and the HBT thermal nodes, vm_core's or the      fails
+polarity drivers' nets at their mean (372 to 392)
+every net from state 0's own solution                  11 iterations
+every net but the level shifters'                      20 iterations
+every net but vm_core's, the IDAC's, bias's, the       fails, each one
+polarity drivers' or those between the blocks
+=====================================================  =============================
+
+So each analog block alone defeats plain Newton from the zero start, and only a seed
+taken from the same state converges. A netlist load costs 3.4 s of parsing and
+subcircuit expansion (``rusage`` of the same copy), about what the gmin stepping that a
+seed would save. ``itl1`` of 20, 30 and 50 left state 0 at the same 404 iterations: the
+dynamic gmin trace shows 28 steps, 2 of them refused on other grounds. KLU on the same
+copy ran 33 states in about 8 minutes, about 14 s a state against 4.6 s without it, with
+singular-matrix warnings at several states, and was stopped. Nothing of this was kept.
+
 **Fix.** Not mended. Plain Newton still fails from scratch; the gmin schedule takes
 about a quarter off each operating point, not the factor of three that the CPU budget
 needs. ``.option noopiter`` stays in the benches until plain Newton converges. Tried

@@ -74,3 +74,52 @@ needs a keeper that holds it at a replica of vg in power-down, within about 50 m
 every corner and within the power-down current budget, and the fixed segment's gate
 has to sit on the same rail as the switched gates so that a dip moves every gate of
 the common-gate stage together rather than upsetting the segments' current shares.
+
+**Fourth attempt, kept: a third of the charge, a small reservoir and a stronger
+follower.** A gate line that turns off now stops near the common-gate devices' source
+level instead of at vss, so a line that turns on takes its charge over about 0.8 V of
+Vgs rather than 2.8 V. Each line falls through a PMOS catch whose gate is on vb (it stops
+about one threshold above vb, near ct, since vqh = vb + 0.70 V sets ct) and is then held
+at ct by a 2 um tie in its own well. The gain stage alone, vg from an ideal source, all
+seven lines switched in 100 ps either way, draws 0.52 pC from vg instead of 1.47 pC
+(scratch runs of the gain stage block bench at tt). Three things were learned on the way:
+
+- Lines pulled down to ct alone (an NMOS with its source on ct) drew 0.41 pC, but on
+  the state change back to maximum gain the dump gates were bootstrapped to 3.45 V and
+  carried ct up to vg: the pull-down's drive falls as ct rises, so it regenerates, and
+  an HBT saw 1.75 V (state-change bench at tt, scratch run). The catch is referred to
+  vss and vb and cannot run away.
+- The catch with no tie leaves an off line wherever its subthreshold current ends, and
+  the off devices' capacitance moves with it: 2.7 deg of phase spread over the 8 gain
+  states in the gain stage block bench at tt, against 0.71 deg with the tie.
+- With the off devices at Vgs = 0 their output loading matches the on devices', and the
+  14 balance capacitors are gone: 0.71 deg of spread with the tie and no balance
+  capacitors, against 0.93 deg with the lines at vss and the capacitors. The gain stage
+  block bench's step error is 0.138, 0.147 and 0.148 dB at tt, ss_cold and ff_hot, and
+  the whole circuit's gain-step error 0.175, 0.224 and 0.109 dB (0.135, 0.197 and
+  0.080 dB before), signoff sim of gain_stage_blk and gain.
+
+In the bias cell, vg has a 1.0 pF MIM reservoir, and the follower's mirror diode sets a
+loop gain of 2.5 with an 80 uA sink, so the pass device can add about 200 uA while vg is
+low (the first cut: gain 2 and 40 uA, so 80 uA). The bias block bench's kick is now the
+real 0.52 pC in 1 ns: vg dips about 300 mV and is back within 0.5% in 4.2, 6.2 and
+4.2 ns at tt, ss_cold and ff_hot (signoff sim of bias_blk), so vg_loop_stability is met
+at tt and ff_hot and missed at ss_cold, where the pass device has 0.36 V of headroom. vg
+comes up from power-down within 1% in 12.2, 15.0 and 11.7 ns (the vg_loop_startup row,
+at most 20). Gains of 2 to 16, sinks of 40 to 100 uA, reservoirs of 0.6 to 8.6 pF, a
+wider pass device, a feed-forward capacitor from vg to the pass gate and a stiffer sense
+gate were run at the three corners (scratch runs of the bias block bench with a 0.41 or
+0.5 pC kick); none brought ss_cold under 5 ns without ringing at tt or a slower wake-up.
+
+In the whole circuit (signoff sim at each corner, schematic blocks around the extracted
+core): in the state-change bench vg no longer collapses (it dips to about 2.5 V at tt and
+ct stays within 1.67 to 2.11 V), and the gain stage is no longer among the devices with
+the highest hv voltage. In the state-step bench the 7 dB step settles within 0.5 dB and
+3 deg in 1.3 ns at tt. Over the last ns of the window the output is 6.49 dB below its
+level at gain state 0 instead of the 6.83 dB of the gain bench, because vql is still
+coming back from the phase step 4 ns earlier (1.54 V at the gain load and 1.28 V 6 ns
+later, against 1.21 V at rest), the slow base rails of the note on quad bases settling
+slowly on the real bias rails. The state_step_gain row is therefore still missed, now
+by 0.01 dB at tt. In the enable bench the settle time is 10.95, 14.68 and 10.79 ns, the
+highest HBT VCE 1.38, 1.22 and 1.46 V, and the supply power at tt 9.66 mW (9.50 mW
+before: the follower's extra 40 uA).
