@@ -121,11 +121,13 @@ First cut
    * - 3.86 to 3.99 V across sg13_hv devices at control edges.
      - serious
      - Level-shifter pull-downs switched at the source with charge cancellation;
-       a state-change bench toggles every control line. Not met: when the gain
-       lines switch, the gate drivers draw 1.5 pC from vg, vg and ct collapse and
-       the dump gates go 0.6 V below vss (3.91 V at tt); a 5 pF vg reservoir
-       brought that to 3.50 V but stalled vg at wake-up, and was not kept (note on
-       vg collapsing when the gain lines switch). Open row.
+       a state-change bench toggles every control line. The gain stage's gate lines
+       now stop at their devices' source level (a catch on vb and a tie to ct), so a
+       gain change draws 0.52 pC from vg instead of 1.47 pC, vg and ct no longer
+       collapse and the dump gates stay above vss (note on vg collapsing when the
+       gain lines switch). Not met: 3.47 V at tt (a polarity-driver inverter) and
+       3.64 V at ff_hot (the IDAC's code inverters), met at ss_cold (3.28 V), CI run
+       of commit fea5c1b. Open row.
      - ``hv_overstress`` row on ``state_change``.
    * - gain_step_error 0.46 dB at tt; the gain stage bench used ideal loads.
      - serious
@@ -146,9 +148,10 @@ First cut
        rails and base capacitors; on the real rails ``pol_drive_settle`` fails (5.4 ns
        against 1 ns, open row), because the base charge moves vql and vqh by 0.2 to
        0.4 V. The bias bench kicked vg with 60 fC, one
-       small segment's gate charge; it now takes the 1.5 pC of a whole gain change,
-       and ``vg_loop_stability`` fails (open row, vg not back within 0.5% 20 ns
-       later at tt, scratch run of the committed bench).
+       small segment's gate charge; it now takes the whole gate charge of a gain
+       change, 0.52 pC since the gate lines stop at the source level, and
+       ``vg_loop_stability`` is met at tt and ff_hot (4.2 ns) and missed at ss_cold
+       (6.2 ns against 5 ns, open row, CI run of commit fea5c1b).
      - Block rows at every corner.
    * - One 10% emitter-area draw per instance makes an Nx=7 against Nx=1 split
        14% sigma.
@@ -273,7 +276,7 @@ Decoder in the analog run
 
 The state-step bench runs the decoder's RTL in Icarus inside ngspice (d_cosim), so its
 risks are in the hand-over between the two simulators. Figures from the CI run of
-commit e4d3305 (extracted vm_core, schematic blocks).
+commit fea5c1b (extracted vm_core, schematic blocks).
 
 .. list-table::
    :header-rows: 1
@@ -298,8 +301,12 @@ commit e4d3305 (extracted vm_core, schematic blocks).
      - ``state_step.control_errors``, 0 at every corner.
    * - A state change through the decoder does not settle.
      - serious
-     - Found: the 7 dB gain step leaves the output about 20 dB down for the whole
-       window, because vg collapses. Phase steps settle in 1.2 to 5.8 ns.
+     - Found: the 7 dB gain step left the output about 20 dB down for the whole
+       window, because vg collapsed (CI run of commit e4d3305). With the gate lines
+       stopping at the source level and the vg reservoir, it settles within 0.5 dB
+       and 3 deg in 1.2 to 1.7 ns, but ends 0.3 dB short of its settled level while
+       vql recovers from the phase step before it (6.49 dB down at tt and ss_cold
+       against 6.5 to 7.5 dB). Phase steps settle in 1.3 to 5.8 ns.
      - ``state_step_control`` row (met) and ``state_step_gain`` row (open).
 
 Model
@@ -307,7 +314,7 @@ Model
 
 The model is only useful if it tracks the transistors at every corner and if it sees a
 slip in a block that the whole circuit hides. Figures from the model bench in the CI
-run of commit e4d3305 (extracted vm_core), the planted fault's figures from its run
+run of commit fea5c1b (extracted vm_core), the planted fault's figures from its run
 in the same CI run.
 
 .. list-table::
@@ -323,7 +330,7 @@ in the same CI run.
      - serious
      - Every block is measured at its own ports inside the whole circuit, so each sees
        its real neighbours. The model is held against the whole circuit's 64 states at
-       every corner: 0.005, 0.12 and 0.11 deg apart (tt, ss_cold, ff_hot).
+       every corner: 0.002, 0.12 and 0.11 deg apart (tt, ss_cold, ff_hot).
      - ``model_agreement`` row.
    * - The fitted form hides a block that does not follow its equation.
      - moderate

@@ -89,10 +89,12 @@ xvg_level vg_in vg_in vg_rep vdd sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p
 * The mirror diode on loop_gate sets the loop gain to 2.5 and, with the 1 pF reservoir
 * below, puts the dominant pole at vg. When the gain lines draw their 0.52 pC, the sense
 * PMOS lets go, the whole 80 uA sink flows in the diode and the pass device adds 2.5 times
-* that; the first cut (gain 2, 40 uA) could add only 80 uA and left vg 2.5 V down for tens
-* of ns. Gains of 4 to 16, with reservoirs of 0.6 to 8.6 pF, rang or overshot by more than
-* the 0.5% window (bias block bench at tt, ss_cold and ff_hot, scratch runs). The diode is
-* switched out during the start window, so vg charges through the whole pass device.
+* that; the first cut (gain 2, 40 uA) could add only 80 uA, and with the 1.47 pC that the
+* gain lines drew when they swung to vss it left vg 2.5 V down for tens of ns. Gains of 3
+* to 16 and sinks of 40 to 100 uA, with reservoirs of 0.6 to 8.6 pF, either rang past the
+* 0.5% window or came back later (bias block bench at tt, ss_cold and ff_hot, scratch
+* runs). The diode is switched out during the start window, so vg charges through the
+* whole pass device.
 xvg_sense loop_gate vg_in vg vdd sg13_hv_pmos w=11.4u l=0.6u ng=2 as=2.71p ad=2.71p ps=21.5u pd=21.5u ; 57 uA, the level PMOS's density
 xvg_pass vg loop_gate vdd vdd sg13_hv_pmos w=16u l=0.6u ng=4 as=3.8p ad=3.8p ps=25.5u pd=25.5u ; 57 uA, 2.5 times the diode; wide for the 0.36 V of headroom at ss_cold
 xvg_mirror loop_drain loop_gate vdd vdd sg13_hv_pmos w=6.4u l=0.6u ng=1 as=2.18p ad=2.18p ps=13.5u pd=13.5u ; 23 uA, loop gain of 2.5
@@ -123,8 +125,8 @@ xwire_vql vql vss cparasitic c=20f
 xwire_vg vg vss cparasitic c=20f
 * vg reservoir: the gain lines draw 0.52 pC when all seven switch, which leaves a dip of
 * about 300 mV on the 1.6 pF at vg instead of about 800 mV on the 0.6 pF of gates and wires.
-* Every gate of the gain stage sits on vg, so a dip moves them together and the segments
-* keep their shares. A larger reservoir held the dip lower but slowed vg at wake-up (1.8 pF
+* Every gain-stage gate that is on sits on vg, so a dip moves them together and the
+* segments keep their shares. A larger reservoir held the dip lower but slowed vg at wake-up (1.8 pF
 * instead of 1.0 pF took vg_settle at ss_cold from 14 to 27 ns, scratch runs).
 xreserve_vg vg vss cap_cmim w=25.5u l=25.5u ; 1.0 pF
 xwire_iref iref vss cparasitic c=20f

@@ -48,3 +48,12 @@ over. The idac peak looks alike but was not examined. At ff_hot the limit equals
 fails there. The dump gates of the gain stage stay near -0.5 V for about 3 ns after
 the gain lines switch at ff_hot, and their cause was not looked into. ss_cold was not
 run, and the en edges are not in this bench.
+
+**After the gate lines moved to the source level.** Once the gain stage's off gate lines
+stopped at their devices' source level instead of at vss (note on vg collapsing when the
+gain lines switch), vg and ct no longer collapse on a gain change and the dump gates stay
+above vss. In the CI run of commit fea5c1b the largest hv device voltage in the
+state-change bench is 3.470 V at tt (a polarity-driver third-stage PMOS, aq_buf_b about
+0.17 V below vss), 3.284 V at ss_cold (met) and 3.642 V at ff_hot (the IDAC's code
+inverters, code_b about 0.18 V above vdd); the gain stage is no longer among the worst
+devices. The inverters' own gate-drain coupling was not looked into further.

@@ -68,67 +68,69 @@ The figures below come from the CI run named under the table, at the three corne
 <!-- results start -->
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| rms_phase_error | <= 3 | 0.3995 | 1.132 | 1.515 | deg | extracted core |
-| rms_gain_error | <= 0.6 | 0.3602 | 0.3317 | 0.4006 | dB | extracted core |
-| gain_step_error | <= 0.5 | 0.1346 | 0.197 | 0.07993 | dB | extracted core |
-| mismatch_rms_phase_error | <= 4 | 1.607 |  |  | deg | extracted core |
-| settle_time | <= 20 | 11.18 | 13.7 | 10.84 | ns | extracted core |
-| powerdown_current | <= 2 | 0.007418 | 0.01374 | 0.01737 | uA | extracted core |
-| hbt_vce | <= 1.5 | 1.372 | 1.237 | 1.46 | V | extracted core |
-| supply_power | <= 10 | 9.499 |  |  | mW | extracted core |
-| function_sweep | <= 3 | 0.4201 |  |  | deg | extracted core |
+| rms_phase_error | <= 3 | 0.4033 | 1.131 | 1.517 | deg | extracted core |
+| rms_gain_error | <= 0.6 | 0.3603 | 0.3317 | 0.4006 | dB | extracted core |
+| gain_step_error | <= 0.5 | 0.1753 | 0.224 | 0.1129 | dB | extracted core |
+| mismatch_rms_phase_error | <= 4 | 1.44 |  |  | deg | extracted core |
+| settle_time | <= 20 | 10.95 | 14.68 | 10.77 | ns | extracted core |
+| powerdown_current | <= 2 | 0.005091 | 0.01188 | 0.01104 | uA | extracted core |
+| hbt_vce | <= 1.5 | 1.381 | 1.217 | 1.457 | V | extracted core |
+| supply_power | <= 10 | 9.675 |  |  | mW | extracted core |
+| function_sweep | <= 3 | 0.4237 |  |  | deg | extracted core |
 | function_monotonic | >= 64 | 64 | 64 | 64 | steps | extracted core |
-| model_agreement | <= 0.7 | 0.004987 | 0.1212 | 0.1056 | deg | model, fitted to the extracted core |
+| model_agreement | <= 0.7 | 0.002361 | 0.122 | 0.1072 | deg | model, fitted to the extracted core |
 | decoder_bench | <= 0 | 0 |  |  | mismatches | RTL |
 | decoder_reset | <= 0 | 0 |  |  | bits | RTL |
 | flow_setup_slack | >= 0 | 5.492 |  |  | ns | routed |
 | flow_hold_slack | >= 0 | 0.1817 |  |  | ns | routed |
 | flow_violations | <= 0 | 0 |  |  | violations | routed |
-| rms_phase_error_typical | <= 1.5 (stretch) | 0.3995 |  |  | deg | extracted core |
-| peak_gain | >= -12 (stretch) | -12.69 | -13.2 | -11.36 | dB | extracted core |
+| rms_phase_error_typical | <= 1.5 (stretch) | 0.4033 |  |  | deg | extracted core |
+| peak_gain | >= -12 (stretch) | -12.7 | -13.28 | -11.27 | dB | extracted core |
 | state_step_control | <= 0 | 0 | 0 | 0 | pins | extracted core |
-| state_step_gain | >= -7.5 <= -6.5 | -19.82 | -19.19 | -20.89 | dB | extracted core |
+| state_step_gain | >= -7.5 <= -6.5 | -6.489 | -6.491 | -6.549 | dB | extracted core |
 | ppf_quadrature | <= 3 | 0.2138 | 1.801 | 2.508 | deg | model, fitted to the extracted core |
-| hv_overstress | <= 3.465 | 3.907 | 3.803 | 4.076 | V | extracted core |
-| collector_current_constant | <= 1 | 0.5849 | 0.4232 | 0.7714 | % | extracted core |
-| hbt_headroom | >= 0.4 | 0.5801 | 0.5303 | 0.629 | V | extracted core |
+| hv_overstress | <= 3.465 | 3.47 | 3.284 | 3.642 | V | extracted core |
+| collector_current_constant | <= 1 | 0.5849 | 0.4232 | 0.7713 | % | extracted core |
+| hbt_headroom | >= 0.4 | 0.5801 | 0.5303 | 0.6289 | V | extracted core |
 | idac_sink_saturation | >= 0.02 | 0.08328 | 0.07613 | 0.07519 | V | schematic |
-| collector_pole | >= 35 | 37.31 | 35.94 | 41.65 | GHz | extracted core |
-| level_shifter_delay | <= 1000 | 720.8 | 989.6 | 622.6 | ps | schematic |
-| pol_drive_settle | <= 1000 | 5374 | 5397 | 5338 | ps | schematic |
-| vg_loop_startup | <= 20 | 8.376 | 12.95 | 6.423 | ns | schematic |
-| vg_loop_stability | <= 5 | 1000 | 1000 | 17.57 | ns | schematic |
-| gain_stage_step_error | <= 0.5 | 0.0993 | 0.1123 | 0.1179 | dB | schematic |
+| collector_pole | >= 35 | 38.69 | 37.28 | 43.38 | GHz | extracted core |
+| level_shifter_delay | <= 1000 | 720.8 | 989.7 | 622.5 | ps | schematic |
+| vg_loop_startup | <= 20 | 12.17 | 15.03 | 11.72 | ns | schematic |
+| vg_loop_stability | <= 5 | 4.225 | 6.185 | 4.165 | ns | schematic |
+| gain_stage_step_error | <= 0.5 | 0.1376 | 0.1471 | 0.1499 | dB | schematic |
 
-mismatch_rms_phase_error at tt over 30 samples: worst 1.607, mean 0.8645, standard deviation 0.307 deg.
-Figures from the CI run (.ci/run in a clean clone with an empty HOME) of commit e4d3305.
+mismatch_rms_phase_error at tt over 30 samples: worst 1.44, mean 0.8646, standard deviation 0.262 deg.
+Figures from the CI run (.ci/run in a clean clone with an empty HOME) of commit fea5c1b.
 <!-- results end -->
 
 Every row is met at every corner in that run except the ones listed in `signoff/pending`, which CI prints:
 
-- hv_overstress, 3.91, 3.80 and 4.08 V against 3.465 V. When the gain lines switch, the gain stage's gate drivers draw 1.5 pC from vg, vg and the interstage centre tap collapse, and the dump gates are pulled 0.6 V below vss. The level shifters, pol_drive and the IDAC also leave the rails by up to 0.2 V at ff_hot, where the limit equals vdd.
-- vg_loop_stability. The bias bench now takes that 1.5 pC from vg (it took 60 fC before), and vg does not come back within 0.5% by the end of the 20 ns after the kick at tt and ss_cold (printed as 1000 ns); it takes 17.6 ns at ff_hot.
-- pol_drive_settle, 5.3 to 5.4 ns against 1 ns. The polarity-driver bench drives the drawn core's quad bases from the real bias rails, and the base charge moves vql by 0.38 to 0.48 V and vqh by about 0.24 V when the bits switch; the rails' followers bring them back at 20 to 40 uA. Three attempts in the bias cell came to 5.1 to 5.4 ns at tt. A half-turn phase step therefore settles in 5.3 to 5.8 ns.
-- state_step_gain, −19.8, −19.2 and −20.9 dB against −7 ± 0.5 dB. Through the decoder, a 7 dB gain step leaves the output about 20 dB down and 25 to 36° off for the whole 6 ns window after the load, because the switching segments' gate charge collapses vg, the same cause as hv_overstress and vg_loop_stability.
+- hv_overstress, 3.47, 3.28 and 3.64 V against 3.465 V (met at ss_cold only). The gain stage's gate lines now stop at their devices' source level instead of at vss, so its dump gates no longer swing below vss (3.91, 3.80 and 4.08 V before). The worst devices are now a polarity-driver inverter whose output leaves vss by 0.17 V at tt and the IDAC's code inverters, whose outputs rise 0.18 V above vdd at ff_hot, where the limit equals vdd.
+- vg_loop_stability, 6.19 ns at ss_cold against 5 ns (4.2 ns at tt and ff_hot). The bias bench takes the gain stage's real gate charge, 0.52 pC now that the lines stop at the source level (1.47 pC before), and vg has a 1 pF reservoir and a follower that can add about 200 uA. At ss_cold the follower's pass device has 0.36 V of headroom.
+- pol_drive_settle, 5.39 and 5.42 ns at tt and ss_cold against 1 ns; at ff_hot the rising main base did not come within 10 mV of vqh before the end of the bench's window, so the row has no value there and the table above leaves it out (5.34 ns in the run of e4d3305). The base charge moves vql by 0.38 to 0.47 V and vqh by 0.24 to 0.26 V when the bits switch, and the rails' followers bring them back at 20 to 40 uA. A half-turn phase step therefore settles in 5.2 to 5.8 ns.
+- state_step_gain, −6.489 and −6.491 dB at tt and ss_cold against −6.5 to −7.5 dB (−6.549 dB at ff_hot, met). The 7 dB step through the decoder settles within 0.5 dB and 3° in 1.2 to 1.7 ns, but over the last ns of the window vql is still coming back from the phase step 4 ns earlier, so the output sits about 0.3 dB above its settled level (−6.83 dB in the gain bench at tt). The cause is pol_drive_settle's.
 - peak_gain, a stretch row, is met at ff_hot only.
+- gain_band_spread, not a row: the 64-state mean gain varies by 2.20 dB over the band at ff_hot against the 2 dB that the transformers were tuned to (1.28 and 1.39 dB at tt and ss_cold, 1.04, 1.78 and 1.80 dB before the gate-line change). The transformers have not been retuned since.
 
 The benches also print figures that no row holds, from the same CI run (extracted core):
 
 | Figure | Bench | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| 64-state mean gain spread over 25 to 31 GHz | phase | 1.04 | 1.78 | 1.80 | dB |
-| phase spread over the 8 gain states, worst phase state | gain | 0.82 | 0.94 | 0.87 | deg |
-| settle time, phase state 0 / 16 / 8 at gain 7 | enable | 11.2 / 11.2 / 10.4 | 11.4 / 11.4 / 13.7 | 10.8 / 10.8 / 10.3 | ns |
-| power-down current after a wake and sleep cycle | enable | 0.0074 | 0.014 | 0.017 | uA |
-| largest reverse emitter-base voltage of any HBT | enable | 0.31 | 0.30 | 0.31 | V |
-| largest voltage across an sg13_hv device at the en edges | enable | 3.57 | 3.44 | 3.71 | V |
+| 64-state mean gain spread over 25 to 31 GHz | phase | 1.28 | 1.39 | 2.20 | dB |
+| phase spread over the 8 gain states, worst phase state | gain | 0.70 | 0.38 | 1.07 | deg |
+| settle time, phase state 0 / 16 / 8 at gain 7 | enable | 10.9 / 10.9 / 10.2 | 11.5 / 11.5 / 14.7 | 10.8 / 10.8 / 10.2 | ns |
+| power-down current after a wake and sleep cycle | enable | 0.0051 | 0.012 | 0.011 | uA |
+| largest reverse emitter-base voltage of any HBT | enable | 0.32 | 0.30 | 0.32 | V |
+| largest voltage across an sg13_hv device at the en edges | enable | 3.57 | 3.45 | 3.71 | V |
 | lowest tail voltage after en falls | enable | -0.096 | -0.085 | -0.098 | V |
 | last bias rail within 10 mV of its final value, after en rises | enable | 20.7 | 20.7 | 20.7 | ns |
-| collector-node capacitance | vm_core_blk | 66.3 | 71.0 | 60.7 | fF |
+| collector-node capacitance | vm_core_blk | 65.4 | 70.2 | 59.5 | fF |
 | auxiliary weight, inverted over in phase (ideal 0.75) | vm_core_blk | 0.744 | 0.743 | 0.745 | |
-| rise of vql when mi and ai switch | pol_drive_blk | 436 | 381 | 477 | mV |
-| load edge to 0.5 dB and 3° of the new state, half turn / one state, through the decoder | state_step | 5.38 / 1.88 | 5.80 / 2.30 | 5.25 / 1.21 | ns |
-| largest voltage across an sg13_hv device while the decoder steps | state_step | 4.02 | 3.89 | 4.16 | V |
+| rise of vql when mi and ai switch | pol_drive_blk | 432 | 378 | 473 | mV |
+| vg dip under the 0.52 pC kick | bias_blk | 314 | 305 | 327 | mV |
+| load edge to 0.5 dB and 3° of the new state, half turn / one state / 7 dB gain step, through the decoder | state_step | 5.38 / 1.84 / 1.36 | 5.82 / 2.29 / 1.71 | 5.23 / 1.25 / 1.20 | ns |
+| largest voltage across an sg13_hv device while the decoder steps | state_step | 3.51 | 3.32 | 3.69 | V |
+| largest reverse emitter-base voltage of any HBT while the decoder steps | state_step | 0.88 | 0.67 | 1.05 | V |
 
 The lowest HBT collector-emitter voltage over the enabled operating points that the enable bench prints (down to -0.23 V at ss_cold) belongs to the pair of a path with no tail current, whose tail floats a little above its collectors; the conducting devices are judged by hbt_headroom. The bias settle figure reads the whole enabled window at every corner, because vb is still 50 to 80 mV below its final value and the IDAC's vcasc 35 to 41 mV above it when en falls (open item vb_settling).
 
@@ -147,7 +149,7 @@ make sweep        # installs what is needed, sweeps all 64 x 8 states at tt and 
 bash .ci/run      # installs what is needed, runs the unit tests and the whole sign-off
 ```
 
-The CI run named under the results table (commit e4d3305, a clean clone with an empty HOME) ended with SIGNOFF OPEN for the phaser configuration (every miss is on the pending list, and the three planted faults of that configuration were caught) and SIGNOFF PASS for vm_core (DRC clean, LVS matching, the planted layout fault caught, phase bench on the extracted core at 0.40, 1.13 and 1.51 deg), and exit 0. It took 4,911 s of wall time on 8 cores, sharing them for its first hour with the run of the commit before it, and 29,278 CPU-seconds (user plus system of every child, as .ci/run prints them). The run of that commit before it (d0e5cdc, the same circuit without the state-step bench in CI) took 4,565 s and 26,589 CPU-seconds, and the run of b7edd36, before the model and state-step benches, 24,860. That is about five times the 6,000 CPU-seconds that would let CI finish within its 120 minutes on a 2-core machine: at that count a 2-core run would take about 14,600 s, so the run pinned to two cores (`taskset -c 0,1 bash .ci/run`) was not made. Nearly all of it is about 5,500 operating points of the whole circuit or the vm_core block bench, which plain Newton cannot find from scratch, and the transients of the enable, state-step and polarity-driver benches. Stepping gmin down by 3 instead of 10 took about a quarter off each operating point with the same figures; the other attempts are in the operating-point note in `doc/failures/`, and the budget is the open item cpu_budget in `signoff/pending`.
+The CI run named under the results table (commit fea5c1b, a clean clone with an empty HOME) ended with SIGNOFF OPEN for the phaser configuration (every miss is on the pending list, and the three planted faults of that configuration were caught) and SIGNOFF PASS for vm_core (DRC clean, LVS matching, the planted layout fault caught, phase bench on the extracted core at 0.40, 1.13 and 1.52 deg), and exit 0. It took 3,818 s of wall time on 8 cores and 23,298 CPU-seconds (user plus system of every child, as .ci/run prints them). The run of commit e4d3305 took 4,911 s and 29,278 CPU-seconds, but it shared the machine with another CI run for its first hour, so the two counts do not measure the change between them; the run of b7edd36, before the model and state-step benches, took 24,860. That is about four times the 6,000 CPU-seconds that would let CI finish within its 120 minutes on a 2-core machine: at that count a 2-core run would take about 11,700 s, so the run pinned to two cores (`taskset -c 0,1 bash .ci/run`) was not made. Nearly all of it is about 5,500 operating points of the whole circuit or the vm_core block bench, which plain Newton cannot find from scratch, and the transients of the enable, state-step and polarity-driver benches. Stepping gmin down by 3 instead of 10 took about a quarter off each operating point with the same figures; the other attempts are in the operating-point note in `doc/failures/`, and the budget is the open item cpu_budget in `signoff/pending`.
 
 The sign-off command `signoff` is a required tool and comes with the machine, as do ngspice 45, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `make check` runs `pytest`, draws vm_core (`make layout`, into `build/gds/`, never committed) and then runs `signoff run` whole on each configuration in `signoff/`: `phaser.toml` (every row of the specification, kind models) and `vm_core.toml` (the drawn core: DRC, LVS, extraction and the phase bench on its extracted netlist, kind analog). The last line that `signoff` prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is on the pending list, `signoff/pending`, which CI prints.
 

@@ -44,26 +44,27 @@ The decoder drives the analog block's control inputs, which are also available f
 
 The phase word k selects row k of the state table (`tables/phase_states.csv`), which gives the IDAC code and the four quad polarities. The gain word g sets gsw[k] to 1 for k < g, so gain state g dumps segments 0 to g − 1. The table is the same at every corner and was chosen once, at tt, from the whole circuit's path responses.
 
-The decoder latches phase and gain on the rising edge of load and drives every control line from a register, so each line changes at most once per load and never glitches. A load may come every 10 ns (100 MHz). The flow times the decoder with phase, gain and rst_n arriving 0.5 to 3 ns after a load edge and the outputs given 3 ns outside the block, and the routed decoder meets that with 5.49 ns of setup slack and 0.18 ns of hold slack at its slow and fast corners with a 5% derate (CI run of commit e4d3305). A driver that changes the words in that window after one load edge and holds them until 0.5 ns after the next is inside what was signed off. The release of rst_n is timed against load in the same way, but its removal is not, so rst_n must not be released within a load edge. Reset gives phase state 0 at maximum gain.
+The decoder latches phase and gain on the rising edge of load and drives every control line from a register, so each line changes at most once per load and never glitches. A load may come every 10 ns (100 MHz). The flow times the decoder with phase, gain and rst_n arriving 0.5 to 3 ns after a load edge and the outputs given 3 ns outside the block, and the routed decoder meets that with 5.49 ns of setup slack and 0.18 ns of hold slack at its slow and fast corners with a 5% derate (CI run of commit fea5c1b). A driver that changes the words in that window after one load edge and holds them until 0.5 ns after the next is inside what was signed off. The release of rst_n is timed against load in the same way, but its removal is not, so rst_n must not be released within a load edge. Reset gives phase state 0 at maximum gain.
 
 en is independent of the decoder. The control lines may change while en is low, and the phaser wakes in the state that they hold.
 
 ## Operating modes
 
-- **Enabled.** 9.50 mW from vdd at tt (CI run of commit e4d3305, extracted core). The quads' current does not depend on the state.
-- **Power-down.** en low. Every bias rail is pulled to vss and no resistor stays across the supply; 0.007 to 0.017 µA from vdd over the corners, also after a wake and sleep cycle (same run).
-- **Wake-up.** From en rising to the output within 0.5 dB and 3° of its final value: 11.2, 13.7 and 10.8 ns at tt, ss_cold and ff_hot against the 20 ns of the specification, worst of phase states 0, 16 and 8 at gain 7 (same run, enable bench). The bias rails are precharged first and the DAC reference is released after them. vb is still 50 to 80 mV below its final value when en falls 20.6 ns after rising (see the known limits).
-- **State change.** A load edge moves every changed control line through its level shifter in 0.6 ns (ff_hot) to 1.0 ns (ss_cold). A half-turn phase change settles in 5.3 to 5.8 ns and a one-state change in 1.2 to 2.3 ns, because the quad bases wait for the base rails to recover (see the known limits). A change of the gain word draws up to 1.5 pC from vg, which collapses vg and the interstage centre tap for tens of ns (state-change waveforms below). The decoder-driven state-change bench measures the time from the load edge to the output within 0.5 dB and 3° of the new state.
+- **Enabled.** 9.67 mW from vdd at tt (CI run of commit fea5c1b, extracted core). The quads' current does not depend on the state.
+- **Power-down.** en low. Every bias rail is pulled to vss and no resistor stays across the supply; 0.005 to 0.012 µA from vdd over the corners, also after a wake and sleep cycle (same run).
+- **Wake-up.** From en rising to the output within 0.5 dB and 3° of its final value: 10.9, 14.7 and 10.8 ns at tt, ss_cold and ff_hot against the 20 ns of the specification, worst of phase states 0, 16 and 8 at gain 7 (same run, enable bench). The bias rails are precharged first and the DAC reference is released after them. vb is still 50 to 80 mV below its final value when en falls 20.6 ns after rising (see the known limits).
+- **State change.** A load edge moves every changed control line through its level shifter in 0.6 ns (ff_hot) to 1.0 ns (ss_cold). A half-turn phase change settles in 5.2 to 5.8 ns and a one-state change in 1.3 to 2.3 ns, because the quad bases wait for the base rails to recover (see the known limits). A change of the gain word draws up to 0.52 pC from vg, whose 1 pF reservoir and follower hold the dip to about 0.3 V; every gate that is on moves with vg, so the segments keep their shares and a 7 dB step settles in 1.2 to 1.7 ns. The decoder-driven state-change bench measures the time from the load edge to the output within 0.5 dB and 3° of the new state.
 
 <!-- state step start -->
 | Step (load edge to 0.5 dB and 3° of the new state) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| half turn, phase state 0 to 32 at maximum gain | 5.38 ns | 5.80 ns | 5.25 ns |
-| one state, 32 to 33 at maximum gain | 1.88 ns | 2.30 ns | 1.21 ns |
-| gain state 0 to 7 at phase state 33 | not settled | not settled | not settled |
-| largest voltage across an sg13_hv device over the run | 4.02 V | 3.89 V | 4.16 V |
+| half turn, phase state 0 to 32 at maximum gain | 5.38 ns | 5.82 ns | 5.23 ns |
+| one state, 32 to 33 at maximum gain | 1.84 ns | 2.29 ns | 1.25 ns |
+| gain state 0 to 7 at phase state 33 | 1.36 ns | 1.71 ns | 1.20 ns |
+| output change over the last ns of the gain step's 6 ns window | −6.49 dB | −6.49 dB | −6.55 dB |
+| largest voltage across an sg13_hv device over the run | 3.51 V | 3.32 V | 3.69 V |
 
-The decoder drove the phaser in these runs (state_step bench in the CI run of commit e4d3305, extracted core, schematic blocks); every control pin was at the table's level before each next load (state_step_control row). The half turn is set by the quad bases waiting for vql. The 7 dB gain step is not met: for the whole 6 ns window after its load edge the output sits about 20 dB below its old level, 25 to 36° off, because the switching segments' gate charge collapses vg. The hv peaks of this run are above the hv_overstress row's own bench (state_change) by 0.08 to 0.11 V, and an HBT's emitter-base junction is reverse biased by up to 0.88, 0.67 and 1.05 V during the steps, which no row holds (0.31 V at the en edges).
+The decoder drove the phaser in these runs (state_step bench in the CI run of commit fea5c1b, extracted core, schematic blocks); every control pin was at the table's level before each next load (state_step_control row). The half turn is set by the quad bases waiting for vql. The 7 dB gain step settles within 0.5 dB and 3° in under 2 ns, but 4 to 6 ns after it the output is still about 0.3 dB above its settled level (−6.83 dB in the gain bench at tt), because vql is still coming back from the phase step before it; the state_step_gain row (−6.5 to −7.5 dB) is missed by 0.01 dB at tt and ss_cold. An HBT's emitter-base junction is reverse biased by up to 0.88, 0.67 and 1.05 V during the steps, which no row holds (0.32 V at the en edges).
 <!-- state step end -->
 
 ## Results
@@ -73,67 +74,66 @@ Every row of the specification at every corner, with its limit and the worst mar
 <!-- results start -->
 | Row | Limit | tt | ss_cold | ff_hot | Worst margin | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
-| rms_phase_error | <= 3 | 0.3995 | 1.132 | 1.515 | 1.485 | deg | extracted core |
-| rms_gain_error | <= 0.6 | 0.3602 | 0.3317 | 0.4006 | 0.1994 | dB | extracted core |
-| gain_step_error | <= 0.5 | 0.1346 | 0.197 | 0.07993 | 0.303 | dB | extracted core |
-| mismatch_rms_phase_error | <= 4 | 1.607 |  |  | 2.393 | deg | extracted core |
-| settle_time | <= 20 | 11.18 | 13.7 | 10.84 | 6.304 | ns | extracted core |
-| powerdown_current | <= 2 | 0.007418 | 0.01374 | 0.01737 | 1.983 | uA | extracted core |
-| hbt_vce | <= 1.5 | 1.372 | 1.237 | 1.46 | 0.04045 | V | extracted core |
-| supply_power | <= 10 | 9.499 |  |  | 0.501 | mW | extracted core |
-| function_sweep | <= 3 | 0.4201 |  |  | 2.58 | deg | extracted core |
+| rms_phase_error | <= 3 | 0.4033 | 1.131 | 1.517 | 1.483 | deg | extracted core |
+| rms_gain_error | <= 0.6 | 0.3603 | 0.3317 | 0.4006 | 0.1994 | dB | extracted core |
+| gain_step_error | <= 0.5 | 0.1753 | 0.224 | 0.1129 | 0.276 | dB | extracted core |
+| mismatch_rms_phase_error | <= 4 | 1.44 |  |  | 2.56 | deg | extracted core |
+| settle_time | <= 20 | 10.95 | 14.68 | 10.77 | 5.321 | ns | extracted core |
+| powerdown_current | <= 2 | 0.005091 | 0.01188 | 0.01104 | 1.988 | uA | extracted core |
+| hbt_vce | <= 1.5 | 1.381 | 1.217 | 1.457 | 0.04292 | V | extracted core |
+| supply_power | <= 10 | 9.675 |  |  | 0.3251 | mW | extracted core |
+| function_sweep | <= 3 | 0.4237 |  |  | 2.576 | deg | extracted core |
 | function_monotonic | >= 64 | 64 | 64 | 64 | 0 | steps | extracted core |
-| model_agreement | <= 0.7 | 0.004987 | 0.1212 | 0.1056 | 0.5788 | deg | model, fitted to the extracted core |
+| model_agreement | <= 0.7 | 0.002361 | 0.122 | 0.1072 | 0.578 | deg | model, fitted to the extracted core |
 | decoder_bench | <= 0 | 0 |  |  | 0 | mismatches | RTL |
 | decoder_reset | <= 0 | 0 |  |  | 0 | bits | RTL |
 | flow_setup_slack | >= 0 | 5.492 |  |  | 5.492 | ns | routed |
 | flow_hold_slack | >= 0 | 0.1817 |  |  | 0.1817 | ns | routed |
 | flow_violations | <= 0 | 0 |  |  | 0 | violations | routed |
-| rms_phase_error_typical | <= 1.5 (stretch) | 0.3995 |  |  | 1.1 | deg | extracted core |
-| peak_gain | >= -12 (stretch) | -12.69 | -13.2 | -11.36 | -1.198 | dB | extracted core |
+| rms_phase_error_typical | <= 1.5 (stretch) | 0.4033 |  |  | 1.097 | deg | extracted core |
+| peak_gain | >= -12 (stretch) | -12.7 | -13.28 | -11.27 | -1.28 | dB | extracted core |
 | state_step_control | <= 0 | 0 | 0 | 0 | 0 | pins | extracted core |
-| state_step_gain | >= -7.5 <= -6.5 | -19.82 | -19.19 | -20.89 | -13.39 | dB | extracted core |
+| state_step_gain | >= -7.5 <= -6.5 | -6.489 | -6.491 | -6.549 | -0.01081 | dB | extracted core |
 | ppf_quadrature | <= 3 | 0.2138 | 1.801 | 2.508 | 0.4922 | deg | model, fitted to the extracted core |
-| hv_overstress | <= 3.465 | 3.907 | 3.803 | 4.076 | -0.6106 | V | extracted core |
-| collector_current_constant | <= 1 | 0.5849 | 0.4232 | 0.7714 | 0.2286 | % | extracted core |
-| hbt_headroom | >= 0.4 | 0.5801 | 0.5303 | 0.629 | 0.1303 | V | extracted core |
+| hv_overstress | <= 3.465 | 3.47 | 3.284 | 3.642 | -0.1767 | V | extracted core |
+| collector_current_constant | <= 1 | 0.5849 | 0.4232 | 0.7713 | 0.2287 | % | extracted core |
+| hbt_headroom | >= 0.4 | 0.5801 | 0.5303 | 0.6289 | 0.1303 | V | extracted core |
 | idac_sink_saturation | >= 0.02 | 0.08328 | 0.07613 | 0.07519 | 0.05519 | V | schematic |
-| collector_pole | >= 35 | 37.31 | 35.94 | 41.65 | 0.9414 | GHz | extracted core |
-| level_shifter_delay | <= 1000 | 720.8 | 989.6 | 622.6 | 10.37 | ps | schematic |
-| pol_drive_settle | <= 1000 | 5374 | 5397 | 5338 | -4397 | ps | schematic |
-| vg_loop_startup | <= 20 | 8.376 | 12.95 | 6.423 | 7.052 | ns | schematic |
-| vg_loop_stability | <= 5 | 1000 | 1000 | 17.57 | -995 | ns | schematic |
-| gain_stage_step_error | <= 0.5 | 0.0993 | 0.1123 | 0.1179 | 0.3821 | dB | schematic |
+| collector_pole | >= 35 | 38.69 | 37.28 | 43.38 | 2.278 | GHz | extracted core |
+| level_shifter_delay | <= 1000 | 720.8 | 989.7 | 622.5 | 10.33 | ps | schematic |
+| vg_loop_startup | <= 20 | 12.17 | 15.03 | 11.72 | 4.972 | ns | schematic |
+| vg_loop_stability | <= 5 | 4.225 | 6.185 | 4.165 | -1.185 | ns | schematic |
+| gain_stage_step_error | <= 0.5 | 0.1376 | 0.1471 | 0.1499 | 0.3501 | dB | schematic |
 
-mismatch_rms_phase_error at tt over 30 samples: worst 1.607, mean 0.8645, standard deviation 0.307 deg.
-Figures from the CI run (.ci/run in a clean clone with an empty HOME) of commit e4d3305.
+mismatch_rms_phase_error at tt over 30 samples: worst 1.44, mean 0.8646, standard deviation 0.262 deg.
+Figures from the CI run (.ci/run in a clean clone with an empty HOME) of commit fea5c1b.
 <!-- results end -->
 
 ## Error budget
 
-The model (`phaser/model.py`) takes each block's response at its own ports in the whole circuit at one corner: the polyphase filter's I and Q outputs under the pairs' base load, each path's transconductance against code and quad polarity, and the gain stage's steering. It predicts all 64 × 8 states over the band. Against the transistors it agrees within 0.005, 0.12 and 0.11° on the rms phase error at 28 GHz, and its path fit leaves 0.13 to 0.15% of the largest response (model bench in the CI run of commit e4d3305, extracted core). All 64 × 8 states over the band at every corner, with every point over a limit, are in the model's records, made by `make records`.
+The model (`phaser/model.py`) takes each block's response at its own ports in the whole circuit at one corner: the polyphase filter's I and Q outputs under the pairs' base load, each path's transconductance against code and quad polarity, and the gain stage's steering. It predicts all 64 × 8 states over the band. Against the transistors it agrees within 0.002, 0.12 and 0.11° on the rms phase error at 28 GHz, and its path fit leaves 0.13 to 0.15% of the largest response (model bench in the CI run of commit fea5c1b, extracted core). All 64 × 8 states over the band at every corner, with every point over a limit, are in the model's records, made by `make records`.
 
 Each part below is what switching that source off in the model takes away, in quadrature, from the model with a table re-selected at that corner. The first line is the cost of using the tt table at the corner instead. A negative part means that the source helps the selection: the pair's compressed gm rounds the ellipses a little. For the phase error the root sum of squares is within 0.05° of the whole, so the parts are nearly independent. For the gain error it falls 0.05 to 0.12 dB short, because most of the gain ripple belongs to the two ellipses themselves and stays whichever part is switched off. Gain-stage coupling is zero in these columns because the model's steering is the same for every phase state; it is the whole of the gain-step error (0.13, 0.20 and 0.08 dB at 28 GHz) and of the phase variation over the gain states (0.82, 0.94 and 0.85°).
 
 <!-- budget start -->
 | Part | tt phase (deg) | tt gain (dB) | ss_cold phase (deg) | ss_cold gain (dB) | ff_hot phase (deg) | ff_hot gain (dB) |
 |---|---|---|---|---|---|---|
-| tt table used at this corner | 0.34 | 0.065 | 1.03 | -0.103 | 1.36 | 0.239 |
-| I/Q imbalance | 0.17 | 0.037 | 0.65 | -0.091 | 0.89 | -0.106 |
+| tt table used at this corner | 0.34 | 0.066 | 1.03 | -0.103 | 1.36 | 0.239 |
+| I/Q imbalance | 0.12 | 0.041 | 0.65 | -0.091 | 0.89 | -0.106 |
 | IDAC quantisation | 0.05 | 0.177 | 0.11 | 0.203 | -0.15 | -0.092 |
-| gm nonlinearity | -0.18 | -0.139 | 0.11 | 0.096 | -0.44 | -0.212 |
+| gm nonlinearity | -0.18 | -0.139 | 0.11 | 0.097 | -0.44 | -0.212 |
 | gain-stage coupling | 0.00 | 0.000 | 0.00 | 0.000 | 0.00 | 0.000 |
-| root sum of squares | 0.42 | 0.237 | 1.22 | 0.263 | 1.68 | 0.349 |
-| model, committed table | 0.40 | 0.359 | 1.23 | 0.332 | 1.63 | 0.396 |
+| root sum of squares | 0.41 | 0.238 | 1.22 | 0.263 | 1.68 | 0.349 |
+| model, committed table | 0.41 | 0.359 | 1.23 | 0.332 | 1.63 | 0.397 |
 
-Model fitted in the CI run of commit e4d3305, extracted vm_core; rms errors are the worst over 25 to 31 GHz at maximum gain.
+Model fitted in the CI run of commit fea5c1b, extracted vm_core; rms errors are the worst over 25 to 31 GHz at maximum gain.
 <!-- budget end -->
 
-The budget makes two things plain. At the corners, most of the error is the tt table meeting a filter whose outputs have moved (the polyphase quadrature error reaches 1.8° at 31 GHz at ss_cold and 2.5° at 25 GHz at ff_hot), and the gain steps and the phase variation over the gain states all come from the gain stage. At tt, a table re-selected from the present circuit would give about 0.22° rather than 0.40°, because the committed table was selected before the last changes to the circuit; it was not regenerated, since the corners set the design's margin. A table selected over the three corners' models at once would bring ff_hot from 1.63 to 1.23° and ss_cold from 1.23 to 0.89°, at the cost of 0.53° at tt and about 0.41 dB of rms gain error at every corner (model, same fits); it was not adopted either, because every row already holds with margin.
+The budget makes two things plain. At the corners, most of the error is the tt table meeting a filter whose outputs have moved (the polyphase quadrature error reaches 1.8° at 31 GHz at ss_cold and 2.5° at 25 GHz at ff_hot), and the gain steps and the phase variation over the gain states all come from the gain stage. At tt, a table re-selected from the circuit of the CI run of commit e4d3305 would have given about 0.22° rather than 0.40°, because the committed table was selected before the last changes to the circuit; it was not regenerated, since the corners set the design's margin. A table selected over the three corners' models at once would bring ff_hot from 1.63 to 1.23° and ss_cold from 1.23 to 0.89°, at the cost of 0.53° at tt and about 0.41 dB of rms gain error at every corner (model, same fits); it was not adopted either, because every row already holds with margin.
 
 ## Mismatch
 
-The mismatch row runs the whole phaser at 28 GHz and tt for 30 fixed seeds, with the kit's mismatch models on every device. In the CI run of commit e4d3305 the worst sample gave 1.61°, the mean 0.86° and the standard deviation 0.31°, against 4°. The split among device classes (HBTs, MOS, passives) is in the mismatch note.
+The mismatch row runs the whole phaser at 28 GHz and tt for 30 fixed seeds, with the kit's mismatch models on every device. In the CI run of commit fea5c1b the worst sample gave 1.44°, the mean 0.86° and the standard deviation 0.26°, against 4°. The split among device classes (HBTs, MOS, passives) is in the mismatch note.
 
 ## Crossings
 
@@ -141,7 +141,7 @@ Each block bench was run once, outside CI, at the pairings of the ranges that th
 
 ## Decoder
 
-The routed decoder (stock OpenROAD flow of the kit at 10 ns, slow and fast corners, 5% derate) has 174 standard cells with 18 registers, 2,279 µm² of cells on a 14,138 µm² die, 5.49 ns of setup slack, 0.18 ns of hold slack and no routing violation (CI run of commit e4d3305). Its GDS is built in CI and not kept.
+The routed decoder (stock OpenROAD flow of the kit at 10 ns, slow and fast corners, 5% derate) has 174 standard cells with 18 registers, 2,279 µm² of cells on a 14,138 µm² die, 5.49 ns of setup slack, 0.18 ns of hold slack and no routing violation (CI run of commit fea5c1b). Its GDS is built in CI and not kept.
 
 ## Layout
 
@@ -153,13 +153,14 @@ vm_core is drawn in KLayout from the kit's PCells (`layout/vm_core.py`) in 5,489
 
 Each of these but the stretch row is open in `signoff/pending`, which CI prints, with its recorded attempts in the failure notes.
 
-- **hv overstress on a state change** (3.91, 3.80 and 4.08 V against 3.465 V). When every gain line switches, the gain stage's gate drivers draw 1.5 pC from vg, vg and the interstage centre tap collapse, and the dump gates are pulled 0.6 V below vss while their drains sit at vdd. The level shifters, pol_drive and the IDAC also leave the rails by up to 0.2 V at ff_hot, where the limit equals vdd.
-- **vg recovery after a gain change** (vg_loop_stability). vg does not come back within 0.5% in the 20 ns after the kick at tt and ss_cold, and takes 17.6 ns at ff_hot, against 5 ns. Gain changes therefore settle slowly.
-- **Quad bases on a phase change** (pol_drive_settle, 5.3 to 5.4 ns against 1 ns). The base charge moves vql by 0.38 to 0.48 V and vqh by about 0.24 V, and the rails' followers recover at 20 to 40 µA. Three attempts in the bias cell (a reservoir between the rails kept through power-down, and two faster pull-downs on vql) came to 5.1 to 5.4 ns at tt.
-- **Gain change** (state_step_gain). A 7 dB gain step through the decoder leaves the output about 20 dB down, 25 to 36° off, for the whole 6 ns window after the load edge, for the same reason as the vg item above. Until vg holds, a gain change must be given tens of ns, and its settling time is not specified.
+- **hv overstress on a state change** (3.47, 3.28 and 3.64 V against 3.465 V, met at ss_cold only). The gain stage's gate lines stop at their devices' source level, so its dump gates no longer swing below vss (3.91, 3.80 and 4.08 V before). A polarity-driver inverter's output leaves vss by 0.17 V at tt, and the IDAC's code inverters rise 0.18 V above vdd at ff_hot, where the limit equals vdd.
+- **vg recovery after a gain change** (vg_loop_stability). vg is back within 0.5% of its level 4.2 ns after a 0.52 pC kick at tt and ff_hot, and 6.2 ns at ss_cold, against 5 ns. The dip itself does not upset the gain steps, because every gate that is on moves with vg.
+- **Quad bases on a phase change** (pol_drive_settle, 5.39 and 5.42 ns at tt and ss_cold against 1 ns; at ff_hot the rising main base did not come within 10 mV of vqh within the bench's window, so no value). The base charge moves vql by 0.38 to 0.47 V and vqh by 0.24 to 0.26 V, and the rails' followers recover at 20 to 40 µA. Three attempts in the bias cell (a reservoir between the rails kept through power-down, and two faster pull-downs on vql) came to 5.1 to 5.4 ns at tt.
+- **Gain change after a phase change** (state_step_gain, −6.49 dB at tt and ss_cold against −6.5 to −7.5 dB). A 7 dB gain step through the decoder settles within 0.5 dB and 3° in 1.2 to 1.7 ns, but while vql is still coming back from a phase step a few ns earlier, the output stays about 0.3 dB above its settled level.
+- **Gain across the band** (not a row): 2.20 dB of spread in the 64-state mean gain over 25 to 31 GHz at ff_hot against the 2 dB that the transformers were tuned to (1.28 and 1.39 dB at tt and ss_cold). It grew from 1.80 dB when the gain stage's off gate lines moved from vss to the source level; the transformers have not been retuned.
 - **vb at the end of a short enabled window.** vb is 50 to 80 mV low and the IDAC's vcasc 35 to 41 mV high when en falls 20.6 ns after rising; the output is settled by then.
-- **CI time.** 29,278 CPU-seconds for the whole sign-off (CI run of commit e4d3305) against the 6,000 that a 2-core machine allows in 120 minutes, because plain Newton cannot find the whole circuit's operating point from scratch.
-- **Peak gain** (stretch row, −12 dB) is met at ff_hot only: −12.7, −13.2 and −11.4 dB.
+- **CI time.** 23,298 CPU-seconds for the whole sign-off (CI run of commit fea5c1b) against the 6,000 that a 2-core machine allows in 120 minutes, because plain Newton cannot find the whole circuit's operating point from scratch.
+- **Peak gain** (stretch row, −12 dB) is met at ff_hot only: −12.7, −13.3 and −11.3 dB.
 
 ## Plots
 
