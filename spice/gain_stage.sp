@@ -7,7 +7,10 @@
 * The switched segments sit up to a unit below their nominal shares. An output device
 * that turns off takes its output admittance and about 3% of a unit's current with it,
 * and between the real transformers 10, 8, 8, 7, 6, 6 and 5 units left the last step
-* 0.35 dB too large. The counts were set at tt, ss_cold and ff_hot.
+* 0.35 dB too large. The counts were set at tt, ss_cold and ff_hot while the off gate
+* lines still swung to vss; with the lines at the source level (below) the whole
+* circuit's gain-step error is 0.18, 0.22 and 0.11 dB (CI run of commit fea5c1b), so
+* they were left as they were.
 * Bulk is ct, not the source. A bulk on src would couple src to out through every
 * drain junction and shrink the gain steps.
 
@@ -168,7 +171,10 @@ xclear_out5 gate_out5 pd vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 m=1 as=0.17p ad
 xclear_dump5 gate_dump5 pd vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xclear_out6 gate_out6 pd vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xclear_dump6 gate_dump6 pd vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* ct hold, a diode above vss
+* ct hold, a diode above vss. In power-down the ties of the lines whose control is high
+* now join ct to those cleared lines, so ct goes to vss rather than resting on this
+* diode (0.000 V at every corner in the gain stage block bench of the CI run of commit
+* fea5c1b), and the common-gate devices then see the whole supply across them.
 xhold_diode ct ct hold vss sg13_hv_nmos w=1u l=0.6u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhold_switch hold pd vss vss sg13_hv_nmos w=1u l=0.6u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
