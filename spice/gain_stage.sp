@@ -75,7 +75,10 @@ xdump6_n vdd gate_dump6 src_n ct sg13_hv_nmos w=2.17u l=0.6u ng=2 m=5 as=0.7378p
 * without balance capacitors (0.71 deg of spread over the 8 states, against 0.93 deg with
 * the lines at vss and balance capacitors; gain stage block bench at tt). Each catch stands
 * in its own well on its line. The 4 um PMOS from vg (about 2.5 kohm) charges the widest
-* gate line, about 100 fF for segment 0, in about 0.25 ns.
+* gate line, about 100 fF for segment 0, in about 0.25 ns; each catch is as wide, so a
+* line falls as fast as it rises. The 2 um ties (about 5 kohm) settle a line onto ct in
+* about 0.5 ns; 0.5 um ties gave nearly the same gain step at tt (-6.495 against -6.489 dB,
+* state-step bench, scratch runs).
 * segment 0
 xinvert_p0 g0_b g0 vdd vdd sg13_hv_pmos w=2u l=0.6u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xinvert_n0 g0_b g0 vss vss sg13_hv_nmos w=1u l=0.6u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -17,7 +17,8 @@ Bvg vg 0 v=v(replica_gate)*v(vg_scale)
 Vpd pd 0 0
 
 * vb, the catch reference of the gate lines, at the bias cell's tt level (bias block
-* bench at tt, 1.195 V)
+* bench at tt, 1.195 V) at every corner, like vg here; the ties hold the off lines at ct
+* whatever vb is, and the whole-circuit benches run vb from the bias cell at each corner.
 Vvb vb 0 1.195
 
 * GAIN WORD

@@ -81,3 +81,11 @@ With 0.6 mA a collector node and the level shifter's final form, the CI run of c
 573cf7a gave a gain spread of 1.00, 1.79 and 1.75 dB and a peak gain of -13.1, -13.6
 and -11.75 dB at tt, ss_cold and ff_hot (phase bench, extracted vm_core), so the
 stretch row is met at ff_hot only.
+
+**Open again at ff_hot.** When the gain stage's off gate lines moved from vss to their
+devices' source level (note on vg collapsing when the gain lines switch), the spread
+became 1.28, 1.39 and 2.20 dB at tt, ss_cold and ff_hot (CI run of commit fea5c1b,
+phase bench, extracted vm_core), so ff_hot is over the 2 dB that the transformers were
+tuned to. The likely cause is the off devices' capacitance on the transformers, which
+changes with their gate level; it was not examined, and the transformers were not
+retuned. The item gain_band_spread stands in signoff/pending.

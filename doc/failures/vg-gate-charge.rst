@@ -117,8 +117,8 @@ ct stays within 1.67 to 2.11 V), and the gain stage is no longer among the devic
 the highest hv voltage. In the state-step bench the 7 dB step settles within 0.5 dB and
 3 deg in 1.3 ns at tt. Over the last ns of the window the output is 6.49 dB below its
 level at gain state 0 instead of the 6.83 dB of the gain bench, because vql is still
-coming back from the phase step 4 ns earlier (1.54 V at the gain load and 1.28 V 6 ns
-later, against 1.21 V at rest), the slow base rails of the note on quad bases settling
+coming back from the phase step 4 ns earlier (1.51 V at the gain load and 1.28 V 6 ns
+later, against 1.21 V at rest; the same in the CI run of commit fea5c1b), the slow base rails of the note on quad bases settling
 slowly on the real bias rails. The state_step_gain row is therefore still missed, now
 by 0.01 dB at tt. In the enable bench the settle time is 10.95, 14.68 and 10.79 ns, the
 highest HBT VCE 1.38, 1.22 and 1.46 V, and the supply power at tt 9.66 mW (9.50 mW

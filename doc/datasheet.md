@@ -53,7 +53,7 @@ en is independent of the decoder. The control lines may change while en is low, 
 - **Enabled.** 9.67 mW from vdd at tt (CI run of commit fea5c1b, extracted core). The quads' current does not depend on the state.
 - **Power-down.** en low. Every bias rail is pulled to vss and no resistor stays across the supply; 0.005 to 0.012 µA from vdd over the corners, also after a wake and sleep cycle (same run).
 - **Wake-up.** From en rising to the output within 0.5 dB and 3° of its final value: 10.9, 14.7 and 10.8 ns at tt, ss_cold and ff_hot against the 20 ns of the specification, worst of phase states 0, 16 and 8 at gain 7 (same run, enable bench). The bias rails are precharged first and the DAC reference is released after them. vb is still 50 to 80 mV below its final value when en falls 20.6 ns after rising (see the known limits).
-- **State change.** A load edge moves every changed control line through its level shifter in 0.6 ns (ff_hot) to 1.0 ns (ss_cold). A half-turn phase change settles in 5.2 to 5.8 ns and a one-state change in 1.3 to 2.3 ns, because the quad bases wait for the base rails to recover (see the known limits). A change of the gain word draws up to 0.52 pC from vg, whose 1 pF reservoir and follower hold the dip to about 0.3 V; every gate that is on moves with vg, so the segments keep their shares and a 7 dB step settles in 1.2 to 1.7 ns. The decoder-driven state-change bench measures the time from the load edge to the output within 0.5 dB and 3° of the new state.
+- **State change.** A load edge moves every changed control line through its level shifter in 0.6 ns (ff_hot) to 1.0 ns (ss_cold). A half-turn phase change settles in 5.2 to 5.8 ns and a one-state change in 1.3 to 2.3 ns, because the quad bases wait for the base rails to recover (see the known limits). A change of the gain word draws up to 0.52 pC from vg, whose 1 pF reservoir and follower hold the dip to about 0.3 V; every gate that is on moves with vg, so the segments keep their shares and a 7 dB step settles in 1.2 to 1.7 ns (same run). The decoder-driven state-change bench measures the time from the load edge to the output within 0.5 dB and 3° of the new state.
 
 <!-- state step start -->
 | Step (load edge to 0.5 dB and 3° of the new state) | tt | ss_cold | ff_hot |
