@@ -42,11 +42,33 @@ xmaster_res pgate master_low vss rppd w=0.5u l=110u ; 57 kohm
 xmaster_switch master_low en vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmaster_park pgate en vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-xiref_out iref_high pgate vdd vdd sg13_hv_pmos w=15.7u l=0.6u ng=2 as=4.47p ad=4.47p ps=25u pd=25u ; 79 uA, 0.62 mA a collector node
 xiref_switch iref release_b iref_high vdd sg13_hv_pmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xstack_out stack_top pgate vdd vdd sg13_hv_pmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; 40 uA
 xvg_out vg_rep pgate vdd vdd sg13_hv_pmos w=6u l=0.6u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u ; 30 uA
 xsink_out ngate pgate vdd vdd sg13_hv_pmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA
+
+* CORE CURRENT
+* The quads' gm is I/VT, so iref is PTAT: VT ln 8 across rppd from two npn13G2 at a
+* density ratio of 8. The diode PMOS sits on the degenerated side, which makes the loop
+* gain 1/(1 + ln 8) at the working point and above 1 near zero current, so the zero
+* state is not stable. A small start current from the master keeps gmin stepping and
+* wake-up off it.
+xptat_diode ptat_gate ptat_gate vdd vdd sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA
+xptat_cascode ptat_gate stack_mid ptat_collector vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the Nx=8 collector near 1.3 V, under the 1.5 V VCE limit
+xptat_wide ptat_collector ptat_base ptat_emitter vss npn13G2 Nx=8
+xptat_res ptat_emitter vss vss rppd w=1u l=21.3u ; 5.5 kohm, VT ln 8 at 10 uA
+xptat_mirror ptat_base ptat_gate vdd vdd sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA
+xptat_unit ptat_base ptat_base vss vss npn13G2 Nx=1
+xptat_start ptat_base pgate vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 0.5 uA, 5% of the unit's current
+xptat_kick ptat_gate kick vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xptat_park ptat_gate en vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Two fifths of iref are PTAT and the rest follows the master. A whole PTAT iref lifts
+* the quads' pole at ss_hot from 24.4 to 30.3 GHz, but at ss_cold it takes the current 13%
+* below the master's and the pole falls from 37.3 to 33.1 GHz, under its 35 GHz (vm_core
+* block bench, scratch runs). Half and half left ss_cold 0.4 GHz over.
+xiref_ptat iref_high ptat_gate vdd vdd sg13_hv_pmos w=6.2u l=0.6u ng=2 as=1.5p ad=1.5p ps=10.4u pd=10.4u ; about 3 units, 31 uA at tt
+xiref_master iref_high pgate vdd vdd sg13_hv_pmos w=9.4u l=0.6u ng=2 as=2.2p ad=2.2p ps=14.9u pd=14.9u ; 47 uA, 79 uA in all and 0.62 mA a collector node at tt
 
 * follower pull-downs
 xsink_diode ngate ngate vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
