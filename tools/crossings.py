@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Write build/crossings.toml: the block benches of signoff/phaser.toml at the crossings.
+"""Write build/crossings.toml: the block benches and the phase bench at the crossings.
 
-The crossings are the corners of the specification's ranges that the three sign-off
-corners leave out. The configuration takes the cells and their layouts, the [spice] settings and every
-bench whose name ends in _blk, with its rows, from signoff/phaser.toml, so the cell
-list stays in one place. `make crossings` writes it and runs it outside CI.
+The crossings are the corners of the specification's ranges that the four sign-off
+corners leave out. The configuration takes the cells and their layouts, the [spice]
+settings, every bench whose name ends in _blk and the phase bench, with their rows,
+from signoff/phaser.toml and its limits, so the cell list stays in one place.
+`make crossings` writes it and runs it outside CI.
 """
 
 import re
@@ -65,7 +66,30 @@ cap = "wcs"
 hbt = "bcs"
 params = {vddd = 1.2}
 
+[[corner]]
+name = "ss_hot_high"
+process = "ss"
+vdd = 3.465
+temp = 85
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+params = {vddd = 1.32}
+
+[[corner]]
+name = "ff_hot_passives_slow_low"
+process = "ff"
+vdd = 3.135
+temp = 85
+res = "wcs"
+cap = "wcs"
+hbt = "bcs"
+params = {vddd = 1.08}
+
 """
+
+# the whole phaser at every crossing, beside the block benches
+WHOLE_CIRCUIT = {"phase"}
 
 
 def quoted(value):
@@ -84,9 +108,11 @@ def table(name, entries):
 
 def main():
     config = tomllib.loads((ROOT / "signoff" / "phaser.toml").read_text())
-    benches = [bench for bench in config["bench"] if bench["name"].endswith("_blk")]
+    limits = tomllib.loads((ROOT / config["include"]).read_text())
+    benches = [bench for bench in config["bench"]
+               if bench["name"].endswith("_blk") or bench["name"] in WHOLE_CIRCUIT]
     names = {bench["name"] for bench in benches}
-    rows = [row for row in config["spec"] if row["figure"].split(".")[0] in names]
+    rows = [row for row in config["spec"] + limits["spec"] if row["figure"].split(".")[0] in names]
     if not benches or not rows:
         sys.exit("crossings: no block benches or rows found in signoff/phaser.toml")
     parts = [HEADER, table("[library]", config["library"])]
