@@ -79,14 +79,16 @@ xsink_loop loop_gate ngate vss vss sg13_hv_nmos w=8u l=0.6u ng=1 as=2.72p ad=2.7
 xsink_level vg_in ngate vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 10 uA
 
 * BASE RAILS
-* One stack gives vb = 0.45 V + VBE and vqh = vb + 0.70 V through isolated NMOS followers
+* One stack gives vb = 0.50 V + VBE and vqh = vb + 0.70 V through isolated NMOS followers
 * (bulk to source) whose Vgs the stack replicates at the same 5 uA/um.
 * The HBT runs at 40 uA, about half a quad unit's 78 uA, so the tail sits about
-* VT ln(1.9) below the bottom resistor's 0.46 V.
+* VT ln(1.9) below the bottom resistor's 0.50 V. With 0.46 V the tail DAC's switches
+* at ss_hot came out of triode only as vb crept up its last 60 mV, and the wake-up took
+* over 20 ns there (enable bench, signoff sim); 0.50 V gave 18.5 ns.
 xstack_res_high stack_top stack_mid vss rppd w=0.5u l=36.3u ; 18.9 kohm, 0.70 V with the followers' load
 xstack_follow_rep stack_mid stack_mid vb_rep vb_rep sg13_hv_nmos w=8u l=0.6u ng=2 as=1.9p ad=1.9p ps=15.1u pd=15.1u
 xstack_hbt vb_rep vb_rep stack_low vss npn13G2 Nx=1
-xstack_res_low stack_low vss vss rppd w=0.5u l=22.2u ; 11.55 kohm, 0.46 V
+xstack_res_low stack_low vss vss rppd w=0.5u l=24.2u ; 12.6 kohm, 0.50 V
 
 * vb charges the polyphase filter's 1 pF input couplings through its bias resistors, and
 * the last tens of mV go at the follower's gm. A 200 uA follower brought vb within 1% in
