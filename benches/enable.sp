@@ -14,6 +14,7 @@ Phaser enable bench: HBT VCE over the states, then wake-up and power-down in thr
 .include state_table.inc
 .include enable_saves.inc
 .include solver.inc
+.include seeds/phaser.inc
 .option method=gear reltol=1e-4
 
 .control
@@ -21,7 +22,11 @@ set num_threads=1
 let high = @vvddd[dc]
 
 * ENABLED OPERATING POINTS
-* Every phase state at maximum gain, then every gain state at phase state 0.
+* Every phase state at maximum gain, then every gain state at phase state 0, from the
+* seeds with gmin stepped down by 1e4 a step. The seeds are switched off after the
+* loop, so the transients below, which reset the circuit first, start without them
+* and with the solver's own gmin steps.
+option gminfactor=1e4
 alter vhold dc = high
 let run = 0
 while run < 72
@@ -46,6 +51,7 @@ while run < 72
   destroy
   let run = run + 1
 end
+alterparam seed_k=0
 
 * WAKE-UP STATES
 * Phase state 0 (code 126, Q pair nearly off), phase state 16 (90 deg, the lowest

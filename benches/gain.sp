@@ -13,7 +13,8 @@ Phaser gain bench: 8 gain states at each of the 64 phase states, 28 GHz
 .include control_lines.inc
 .include state_table.inc
 
-.include solver.inc
+.include seeds/solver.inc
+.include seeds/phaser.inc
 
 .control
 set num_threads=1

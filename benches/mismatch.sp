@@ -13,7 +13,8 @@ Phaser mismatch bench: 64 phase states at maximum gain, 28 GHz, one mismatch sam
 .include control_lines.inc
 .include state_table.inc
 
-.include solver.inc
+.include seeds/solver.inc
+.include seeds/phaser.inc
 
 .control
 set num_threads=1

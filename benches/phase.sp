@@ -13,7 +13,8 @@ Phaser phase bench: 64 phase states at maximum gain, 25 to 31 GHz in 0.5 GHz ste
 .include control_lines.inc
 .include state_table.inc
 
-.include solver.inc
+.include seeds/solver.inc
+.include seeds/phaser.inc
 
 .control
 set num_threads=1

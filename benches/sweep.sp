@@ -13,7 +13,8 @@ Phaser sweep bench: all 64 x 8 states, 25 to 31 GHz in 1 GHz steps
 .include control_lines.inc
 .include state_table.inc
 
-.include solver.inc
+.include seeds/solver.inc
+.include seeds/phaser.inc
 
 .control
 set num_threads=1

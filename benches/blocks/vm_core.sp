@@ -74,7 +74,8 @@ iprobe col_ip 0 dc 0 ac 0
 xppf rfin_p rfin_n vb ip in qp qn 0 ppf
 xcore ip in qp qn tail_i tail_q col_ip col_in col_qp col_qn bmi_p bmi_n bai_p bai_n bmq_p bmq_n baq_p baq_n out_p out_n 0 vm_core
 
-.include ../solver.inc
+.include ../seeds/solver.inc
+.include ../seeds/vm_core.inc
 
 .control
 set num_threads=1

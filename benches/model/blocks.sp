@@ -5,7 +5,8 @@ Phaser model bench: the blocks at their own ports in the whole circuit, then the
 .include ../fixture.inc
 .include ../control_lines.inc
 .include ../state_table.inc
-.include ../solver.inc
+.include ../seeds/solver.inc
+.include ../seeds/phaser.inc
 .option reltol=1e-4
 
 .control

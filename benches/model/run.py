@@ -31,6 +31,7 @@ def write_init(folder):
     osdi = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     lines += [f"osdi {osdi}/{name}.osdi" for name in OSDI]
+    lines.append(f"osdi {ROOT}/build/seed.osdi")
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
@@ -39,7 +40,7 @@ def simulate(folder):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise BenchDataError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlists")
-    for path in (header, netlist):
+    for path in (header, netlist, ROOT / "build" / "seed.osdi"):
         if not Path(path).is_file():
             raise BenchDataError(f"{path}: missing")
     write_init(folder)
