@@ -144,3 +144,8 @@ and not kept: a 1 Mohm load across the bias replica stack (it removed the NaN in
 bias-alone deck, but plain Newton still failed and vb fell by 36 mV), KLU and
 seeded operating points (both above). The open item is ``cpu_budget`` in signoff/pending.
 
+**Attempt: fading seeds.** Kept. The benches that solve many states now start each
+operating point from seeds learned per corner that vanish once gmin stepping ends: about
+70 iterations a state at tt, 59 for the one state counted at ss_cold and about 170 at
+ff_hot and ss_hot, with the same figures (note "Operating points from learned seeds"). Plain Newton from scratch
+still fails.

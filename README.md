@@ -151,9 +151,9 @@ bash .ci/run      # installs what is needed, runs the unit tests and the whole s
 
 The CI run named under the results table (commit fea5c1b, a clean clone with an empty HOME) ended with SIGNOFF OPEN for the phaser configuration (every miss is on the pending list, and the three planted faults of that configuration were caught) and SIGNOFF PASS for vm_core (DRC clean, LVS matching, the planted layout fault caught, phase bench on the extracted core at 0.40, 1.13 and 1.52 deg), and exit 0. It took 3,818 s of wall time on 8 cores and 23,298 CPU-seconds (user plus system of every child, as .ci/run prints them). The run of commit e4d3305 took 4,911 s and 29,278 CPU-seconds, but it shared the machine with another CI run for its first hour, so the two counts do not measure the change between them; the run of b7edd36, before the model and state-step benches, took 24,860. That is about four times the 6,000 CPU-seconds that would let CI finish within its 120 minutes on a 2-core machine: at that count a 2-core run would take about 11,700 s, so the run pinned to two cores (`taskset -c 0,1 bash .ci/run`) was not made. Nearly all of it is about 5,500 operating points of the whole circuit or the vm_core block bench, which plain Newton cannot find from scratch, and the transients of the enable, state-step and polarity-driver benches. Stepping gmin down by 3 instead of 10 took about a quarter off each operating point with the same figures; the other attempts are in the operating-point note in `doc/failures/`, and the budget is the open item cpu_budget in `signoff/pending`.
 
-The sign-off command `signoff` is a required tool and comes with the machine, as do ngspice 45, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `make check` runs `pytest`, draws vm_core (`make layout`, into `build/gds/`, never committed) and then runs `signoff run` whole on each configuration in `signoff/`: `phaser.toml` (every row of the specification, kind models) and `vm_core.toml` (the drawn core: DRC, LVS, extraction and the phase bench on its extracted netlist, kind analog). The last line that `signoff` prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is on the pending list, `signoff/pending`, which CI prints.
+The sign-off command `signoff` is a required tool and comes with the machine, as do ngspice 45, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `make check` runs `pytest`, draws vm_core (`make layout`, into `build/gds/`, never committed), compiles the seed element of the operating points (`build/seed.osdi`) and then runs `signoff run` whole on each configuration in `signoff/`: `phaser.toml` (every row of the specification, kind models) and `vm_core.toml` (the drawn core: DRC, LVS, extraction and the phase bench on its extracted netlist, kind analog). The last line that `signoff` prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is on the pending list, `signoff/pending`, which CI prints.
 
-Longer runs are make targets outside CI: `make records` writes the model's records over the band at every corner, `make plots` draws the datasheet's plots from a run, `make paths` and `make table` rebuild the state table, `make crossings` runs the block benches at the crossings of the supply, temperature and process ranges, and `tools/mismatch_split.py` splits the mismatch among device classes.
+Longer runs are make targets outside CI: `make records` writes the model's records over the band at every corner, `make plots` draws the datasheet's plots from a run, `make paths` and `make table` rebuild the state table, `make crossings` runs the block benches at the crossings of the supply, temperature and process ranges, `make seeds` learns the operating-point seeds again after a cell's nets change, and `tools/mismatch_split.py` splits the mismatch among device classes.
 
 ## Layout of the repository
 
@@ -163,7 +163,7 @@ Longer runs are make targets outside CI: `make records` writes the model's recor
 | `layout/` | the KLayout script that draws vm_core from the kit's PCells, and its plot |
 | `rtl/` | the SystemVerilog decoder and its generated ROM |
 | `flow/` | the decoder's configuration and constraints for the stock OpenROAD flow |
-| `benches/` | ngspice decks of the benches (phase, sweep, gain, mismatch, enable, state change), the shared fixture and solver options, and the generated state table and save list |
+| `benches/` | ngspice decks of the benches (phase, sweep, gain, mismatch, enable, state change), the shared fixture and solver options, the operating-point seeds (`seeds/`), and the generated state table and save list |
 | `benches/blocks/` | one bench per block, with its real neighbours around it |
 | `benches/decoder/`, `benches/flow/` | the decoder's Icarus testbench and the command benches that run it and the flow |
 | `benches/state_step/` | the decoder's wrapper for d_cosim, its build script and the bridges of the state-step bench |
