@@ -15,13 +15,16 @@ vlogic vddd 0 {vddd}
 
 * CONTROL LINES
 * 1.2 V logic through 1 kohm into the level shifters, as in the whole phaser. IDAC code
-* 64; mi and ai toggle at 2 ns and back at 7 ns, mq and aq stay put, and en falls at
-* 12 ns for power-down.
-venable en_drive 0 pwl(0 {vddd} 12n {vddd} 12.1n 0)
+* 64; mi and ai toggle at 2 ns and back at 32 ns, mq and aq stay put, and en falls at
+* 62 ns for power-down. Each edge gets 30 ns because a base can only follow its rail
+* back, and the slowest comes within 10 mV 12.7 to 17.8 ns after its bit (signoff sim
+* at the four corners, schematic blocks around the extracted core). With edges 5 ns
+* apart, the next edge or the power-down pulled every base through its band first.
+venable en_drive 0 pwl(0 {vddd} 62n {vddd} 62.1n 0)
 ren en_drive en 1k
-vmi mi_drive 0 pwl(0 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0)
+vmi mi_drive 0 pwl(0 0 2n 0 2.1n {vddd} 32n {vddd} 32.1n 0)
 vmq mq_drive 0 dc {vddd}
-vai ai_drive 0 pwl(0 {vddd} 2n {vddd} 2.1n 0 7n 0 7.1n {vddd})
+vai ai_drive 0 pwl(0 {vddd} 2n {vddd} 2.1n 0 32n 0 32.1n {vddd})
 vaq aq_drive 0 dc 0
 rmi mi_drive mi 1k
 rmq mq_drive mq 1k
@@ -78,7 +81,8 @@ xcore ip in qp qn tail_i tail_q col_ip col_in col_qp col_qn bmi_p bmi_n bai_p ba
 .control
 set num_threads=1
 save v(mi_h) v(ai_h) v(vdd) v(vqh) v(vql) v(bmi_p) v(bmi_n) v(bmq_p) v(bmq_n) v(bai_p) v(bai_n) v(baq_p) v(baq_n) i(vsupply_pol) i(vsense_vqh)
-tran 2p 24n
+* 10 ps steps, because no tone runs here; the edges are held by the truncation error
+tran 10p 74n 0 10p
 meas tran vdd_level find v(vdd) at=1n
 meas tran vqh_level find v(vqh) at=1n
 meas tran vql_level find v(vql) at=1n
@@ -90,53 +94,57 @@ let low_band = vql_level + 0.01
 * delays to mid-swing
 meas tran bmi_p_rise trig v(mi_h) val=$&half_in rise=1 targ v(bmi_p) val=$&half_base rise=1
 meas tran bmi_n_fall trig v(mi_h) val=$&half_in rise=1 targ v(bmi_n) val=$&half_base fall=1
-meas tran bmi_p_fall trig v(mi_h) val=$&half_in fall=1 targ v(bmi_p) val=$&half_base fall=1 td=6n
-meas tran bmi_n_rise trig v(mi_h) val=$&half_in fall=1 targ v(bmi_n) val=$&half_base rise=1 td=6n
+meas tran bmi_p_fall trig v(mi_h) val=$&half_in fall=1 targ v(bmi_p) val=$&half_base fall=1 td=31n
+meas tran bmi_n_rise trig v(mi_h) val=$&half_in fall=1 targ v(bmi_n) val=$&half_base rise=1 td=31n
 meas tran bai_p_fall trig v(ai_h) val=$&half_in fall=1 targ v(bai_p) val=$&half_base fall=1
-meas tran bai_p_rise trig v(ai_h) val=$&half_in rise=1 targ v(bai_p) val=$&half_base rise=1 td=6n
+meas tran bai_p_rise trig v(ai_h) val=$&half_in rise=1 targ v(bai_p) val=$&half_base rise=1 td=31n
 
 * settling to within 10 mV of the rail, from the bit and from the start of the base swing
 meas tran bmi_p_settle_rise trig v(mi_h) val=$&half_in rise=1 targ v(bmi_p) val=$&high_band rise=1
 meas tran bmi_n_settle_fall trig v(mi_h) val=$&half_in rise=1 targ v(bmi_n) val=$&low_band fall=1
-meas tran bmi_p_settle_fall trig v(mi_h) val=$&half_in fall=1 targ v(bmi_p) val=$&low_band fall=1 td=6n
-meas tran bmi_n_settle_rise trig v(mi_h) val=$&half_in fall=1 targ v(bmi_n) val=$&high_band rise=1 td=6n
+meas tran bmi_p_settle_fall trig v(mi_h) val=$&half_in fall=1 targ v(bmi_p) val=$&low_band fall=1 td=31n
+meas tran bmi_n_settle_rise trig v(mi_h) val=$&half_in fall=1 targ v(bmi_n) val=$&high_band rise=1 td=31n
 meas tran bai_p_settle_fall trig v(ai_h) val=$&half_in fall=1 targ v(bai_p) val=$&low_band fall=1
-meas tran bai_p_settle_rise trig v(ai_h) val=$&half_in rise=1 targ v(bai_p) val=$&high_band rise=1 td=6n
+meas tran bai_p_settle_rise trig v(ai_h) val=$&half_in rise=1 targ v(bai_p) val=$&high_band rise=1 td=31n
 
 let start_rise = vql_level + 0.07
 let start_fall = vqh_level - 0.07
 meas tran bmi_p_base_rise trig v(bmi_p) val=$&start_rise rise=1 targ v(bmi_p) val=$&high_band rise=1
 meas tran bmi_n_base_fall trig v(bmi_n) val=$&start_fall fall=1 targ v(bmi_n) val=$&low_band fall=1
-meas tran bmi_p_base_fall trig v(bmi_p) val=$&start_fall fall=1 td=6n targ v(bmi_p) val=$&low_band fall=1 td=6n
-meas tran bmi_n_base_rise trig v(bmi_n) val=$&start_rise rise=1 td=6n targ v(bmi_n) val=$&high_band rise=1 td=6n
+meas tran bmi_p_base_fall trig v(bmi_p) val=$&start_fall fall=1 td=31n targ v(bmi_p) val=$&low_band fall=1 td=31n
+meas tran bmi_n_base_rise trig v(bmi_n) val=$&start_rise rise=1 td=31n targ v(bmi_n) val=$&high_band rise=1 td=31n
 meas tran bai_p_base_fall trig v(bai_p) val=$&start_fall fall=1 targ v(bai_p) val=$&low_band fall=1
-meas tran bai_p_base_rise trig v(bai_p) val=$&start_rise rise=1 td=6n targ v(bai_p) val=$&high_band rise=1 td=6n
+meas tran bai_p_base_rise trig v(bai_p) val=$&start_rise rise=1 td=31n targ v(bai_p) val=$&high_band rise=1 td=31n
 
-* levels before the second edge
-meas tran bmi_p_high find v(bmi_p) at=6.9n
-meas tran bmi_n_low find v(bmi_n) at=6.9n
-meas tran bmq_p_high find v(bmq_p) at=6.9n
-meas tran baq_p_low find v(baq_p) at=6.9n
+* levels before the second edge and before power-down
+meas tran bmi_p_high find v(bmi_p) at=31.9n
+meas tran bmi_n_low find v(bmi_n) at=31.9n
+meas tran bmq_p_high find v(bmq_p) at=31.9n
+meas tran baq_p_low find v(baq_p) at=31.9n
+meas tran bai_p_low find v(bai_p) at=31.9n
+meas tran bmi_p_low find v(bmi_p) at=61.9n
+meas tran bmi_n_high find v(bmi_n) at=61.9n
+meas tran bai_p_high find v(bai_p) at=61.9n
 
 * rails disturbed by the base charge
-meas tran vql_peak max v(vql) from=2n to=7n
-meas tran vqh_dip min v(vqh) from=2n to=7n
+meas tran vql_peak max v(vql) from=2n to=32n
+meas tran vqh_dip min v(vqh) from=2n to=32n
 
 * static current from vdd and rail current, both states
-meas tran ivdd_one avg i(vsupply_pol) from=5n to=7n
-meas tran ivdd_zero avg i(vsupply_pol) from=10n to=12n
-meas tran ivqh_zero avg i(vsense_vqh) from=10n to=12n
+meas tran ivdd_one avg i(vsupply_pol) from=30n to=32n
+meas tran ivdd_zero avg i(vsupply_pol) from=60n to=62n
+meas tran ivqh_zero avg i(vsense_vqh) from=60n to=62n
 
 * power-down: every base node after the rails have fallen
-meas tran pd_bmi_p find v(bmi_p) at=24n
-meas tran pd_bmi_n find v(bmi_n) at=24n
-meas tran pd_bmq_p find v(bmq_p) at=24n
-meas tran pd_bmq_n find v(bmq_n) at=24n
-meas tran pd_bai_p find v(bai_p) at=24n
-meas tran pd_bai_n find v(bai_n) at=24n
-meas tran pd_baq_p find v(baq_p) at=24n
-meas tran pd_baq_n find v(baq_n) at=24n
-meas tran ivdd_pd avg i(vsupply_pol) from=20n to=24n
+meas tran pd_bmi_p find v(bmi_p) at=74n
+meas tran pd_bmi_n find v(bmi_n) at=74n
+meas tran pd_bmq_p find v(bmq_p) at=74n
+meas tran pd_bmq_n find v(bmq_n) at=74n
+meas tran pd_bai_p find v(bai_p) at=74n
+meas tran pd_bai_n find v(bai_n) at=74n
+meas tran pd_baq_p find v(baq_p) at=74n
+meas tran pd_baq_n find v(baq_n) at=74n
+meas tran ivdd_pd avg i(vsupply_pol) from=70n to=74n
 
 let delay_max = max(max(max(bmi_p_rise, bmi_n_fall), max(bmi_p_fall, bmi_n_rise)), max(bai_p_fall, bai_p_rise)) * 1e12
 let settle_max = max(max(max(bmi_p_settle_rise, bmi_n_settle_fall), max(bmi_p_settle_fall, bmi_n_settle_rise)), max(bai_p_settle_fall, bai_p_settle_rise)) * 1e12
@@ -148,9 +156,18 @@ let static_ua = max(abs(ivdd_one), abs(ivdd_zero)) * 1e6
 let rail_ua = ivqh_zero * 1e6
 let pd_max = max(max(max(pd_bmi_p, pd_bmi_n), max(pd_bmq_p, pd_bmq_n)), max(max(pd_bai_p, pd_bai_n), max(pd_baq_p, pd_baq_n)))
 let pd_ua = abs(ivdd_pd) * 1e6
+let window_end_high = max(max(abs(vqh_level - bmi_p_high), abs(vqh_level - bmi_n_high)), abs(vqh_level - bai_p_high))
+let window_end_low = max(max(abs(bmi_n_low - vql_level), abs(bai_p_low - vql_level)), abs(bmi_p_low - vql_level))
+let window_end_mv = max(window_end_high, window_end_low) * 1e3
 echo "pol_delay_max_ps = $&delay_max"
-echo "pol_settle_max_ps = $&settle_max"
-echo "pol_base_settle_max_ps = $&base_settle_max"
+echo "pol_window_end_error_mv = $&window_end_mv"
+* A base still outside its band when the next edge comes has no settle time.
+if window_end_mv gt 10
+  echo "pol_drive: a quad base is not within 10 mV of its rail at the end of its window, so no settle time"
+else
+  echo "pol_settle_max_ps = $&settle_max"
+  echo "pol_base_settle_max_ps = $&base_settle_max"
+end
 echo "pol_skew_ps = $&skew"
 echo "pol_high_error_mv = $&high_error"
 echo "pol_low_error_mv = $&low_error"
