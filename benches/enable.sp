@@ -58,7 +58,9 @@ compose wake_gain values 0 0 7
 * by 20 ns is seen unsettled in the last window. ngspice takes no second transient
 * operating point after a transient, so the circuit is reset between runs. Each
 * wake-up has its own reference run from the enabled operating point with the same
-* tone and en held high.
+* tone and en held high. The transients use KLU, set after each reset so that the
+* operating points above keep the default solver; it gives the same figures for about
+* a tenth less CPU.
 let wake = 0
 while wake < 3
   let phase = wake_phase[wake]
@@ -66,6 +68,7 @@ while wake < 3
   let pass = 0
   while pass < 2
     reset
+    option klu
     foreach bit 0 1 2 3 4 5 6
       let row = table_g$bit
       alter vg$bit dc = row[gain] * high
@@ -98,6 +101,7 @@ end
 * same en pulse, then 58 ns of power-down entry. The leakage is read over its last
 * 10 ns, after every node has settled.
 reset
+option klu
 foreach bit 0 1 2 3 4 5 6
   let row = table_g$bit
   alter vg$bit dc = row[0] * high

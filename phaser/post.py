@@ -115,6 +115,9 @@ def device_voltages(folder, data):
 WAKE_STATES = [(0, 0), (16, 0), (8, 7)]
 OPERATING_POINTS = 72
 TONE_PERIOD = 1.0 / FREQUENCY_HZ
+# The tone windows and the power averages stop this far from an en edge, because the
+# 100 ps ramp of en couples into rfout by a few degrees of the tone.
+EDGE_GUARD = 0.1e-9
 # The tails are left out: a path with no current leaves its tail floating, and the
 # output's settle time already covers the tails of the paths that carry current.
 BIAS_NODES = ["xdut.vb", "xdut.vqh", "xdut.vql", "xdut.vg", "xdut.iref", "xdut.xidac.vcasc"]
@@ -145,13 +148,13 @@ def wake_figures(folder, index):
     _, ref_phasors = enable.tone_phasors(ref_time, reference["v(rfout)"], FREQUENCY_HZ,
                                          ref_time[-1] - 1e-9, ref_time[-1], periods=1.0, hop=1.0)
     final = np.mean(ref_phasors)
-    ends, phasors = enable.tone_phasors(time, main["v(rfout)"], FREQUENCY_HZ, rise, fall)
+    ends, phasors = enable.tone_phasors(time, main["v(rfout)"], FREQUENCY_HZ, rise, fall - EDGE_GUARD)
     settle = enable.settle_time(ends, phasors, final, rise)
 
     vdd_current = -main["i(vvdd)"]
     power = main["v(vdd)"] * vdd_current - main["v(vddd)"] * main["i(vvddd)"]
-    before = enable.window_mean(time, vdd_current, rise - 0.1e-9 - 28 * TONE_PERIOD, rise - 0.1e-9)
-    enabled_power = enable.window_mean(time, power, fall - 0.1e-9 - 56 * TONE_PERIOD, fall - 0.1e-9)
+    before = enable.window_mean(time, vdd_current, rise - EDGE_GUARD - 28 * TONE_PERIOD, rise - EDGE_GUARD)
+    enabled_power = enable.window_mean(time, power, fall - EDGE_GUARD - 56 * TONE_PERIOD, fall - EDGE_GUARD)
 
     vce, veb, hv, _, _ = device_voltages(folder, main)
     return {

@@ -158,3 +158,24 @@ def test_garbled_operating_point_fails(tmp_path):
     (tmp_path / "op_5").write_bytes(b"Title: x\nNo. Variables: 3\nNo. Points: 1\nVariables:\nBinary:\n12")
     with pytest.raises(post.BenchDataError):
         post.enable_figures(tmp_path)
+
+
+def test_en_ramp_left_out_of_the_settle_windows(tmp_path):
+    # settled after 4 ns, then a 10 deg jump in the last 80 ps before en falls
+    glitched = wake_waveforms(4e-9, 2e-3, 1e-6)
+    time = glitched["time"]
+    ramp = (time > FALL - 80e-12) & (time < FALL)
+    glitched["v(rfout)"] = np.where(ramp, 0.1 * np.cos(2 * np.pi * FREQ * time + np.radians(10)),
+                                    glitched["v(rfout)"])
+    write_bench(tmp_path, [glitched, wake_waveforms(3e-9, 2e-3, 1e-6), wake_waveforms(3e-9, 2e-3, 1e-6)])
+    figures = post.enable_figures(tmp_path)
+    assert figures["settle_phase0_gain0_ns"] == pytest.approx(4.0, abs=0.05)
+
+
+def test_wake_unsettled_at_the_end_reads_past_20_ns(tmp_path):
+    wakes = [wake_waveforms(25e-9, 2e-3, 1e-6), wake_waveforms(3e-9, 2e-3, 1e-6),
+             wake_waveforms(3e-9, 2e-3, 1e-6)]
+    write_bench(tmp_path, wakes)
+    figures = post.enable_figures(tmp_path)
+    assert figures["settle_ns"] > 20.0
+    assert figures["settle_ns"] == pytest.approx((FALL - post.EDGE_GUARD - RISE) * 1e9, abs=0.05)
