@@ -15,6 +15,8 @@ Phaser state-change bench: every control line toggles through its level shifter 
 .include enable_saves.inc
 .include solver.inc
 .option method=gear reltol=1e-4
+* KLU gives the same figures as the default solver here for about a tenth less CPU
+.option klu
 
 .control
 set num_threads=1
