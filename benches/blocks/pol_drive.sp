@@ -76,6 +76,8 @@ xppf rfin_p rfin_n vb ip in qp qn 0 ppf
 xcore ip in qp qn tail_i tail_q col_ip col_in col_qp col_qn bmi_p bmi_n bai_p bai_n bmq_p bmq_n baq_p baq_n out_p out_n 0 vm_core
 
 .option method=gear reltol=1e-4
+* KLU gives the same figures as the default solver here for less CPU
+.option klu
 .include ../solver.inc
 
 .control
