@@ -331,7 +331,34 @@ def state_step_figures(folder):
     return figures
 
 
+# Wake bench: the phase states of its runs (gain state 0 each), and the segments of each
+# run, from the en edges of benches/wake.sp: supply start-up with en high, power-down entry
+# and the en glitch, wake-up from a settled power-down and its power-down entry
+WAKE_BENCH_STATES = [16, 0]
+WAKE_SEGMENTS = {"startup": (0.0, 40e-9), "glitch": (40e-9, 83e-9), "wake": (83e-9, None)}
+
+
+def wake_bench_figures(folder):
+    """Largest HBT collector-emitter voltage of each wake-bench run, whole and by segment."""
+    figures = {}
+    for index, phase in enumerate(WAKE_BENCH_STATES):
+        data = read_raw(folder / f"wake_{index}")
+        time = data["time"]
+        if time[-1] < 110e-9:
+            raise BenchDataError(f"wake_{index} ends at {time[-1] * 1e9:.3g} ns, before its last en edge")
+        vce, _, _, _, _ = device_voltages(folder, data)
+        highest = np.max(vce, axis=0)
+        for name, (start, stop) in WAKE_SEGMENTS.items():
+            inside = (time >= start) & (time < (time[-1] + 1.0 if stop is None else stop))
+            figures[f"vce_max_{name}_state{phase}_v"] = float(np.max(highest[inside]))
+        figures[f"vce_max_time_state{phase}_ns"] = float(time[np.argmax(highest)] * 1e9)
+    figures["hbt_vce_max_v"] = metrics.worst(
+        [value for name, value in figures.items() if name.startswith("vce_max_") and name.endswith("_v")])
+    return figures
+
+
 BENCHES = {
+    "wake": wake_bench_figures,
     "phase": phase_figures,
     "sweep": sweep_figures,
     "gain": gain_figures,
