@@ -9,13 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot"]
 # Benches that hold the drawn vm_core (its extracted netlist, the other blocks as
 # schematics), and the logic benches; signoff marks these rows "schematic" or
 # "configured" because the other blocks are not drawn
 NETLIST_OF_BENCH = {
     **{bench: "extracted core" for bench in
-       ("phase", "sweep", "gain", "mismatch", "enable", "state_change", "vm_core_blk")},
+       ("phase", "sweep", "gain", "mismatch", "enable", "wake", "state_change", "vm_core_blk")},
     "state_step": "extracted core",
     "model": "model, fitted to the extracted core",
     "decoder": "RTL",

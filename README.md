@@ -63,7 +63,7 @@ It predicts all 64 × 8 states over 25 to 31 GHz. The bench fits it, compares it
 
 ## Results
 
-The figures below come from the CI run named under the table, at the three corners of the specification: tt (3.3 V, 27 °C), ss_cold (3.135 V, −40 °C) and ff_hot (3.465 V, 85 °C). vm_core is drawn, and every bench simulates its extracted netlist (capacitance only); the other blocks are schematics with junction areas and wire estimates. The last column says what a row's bench simulates: "extracted core" where it holds the drawn vm_core (the other blocks from their schematics), "schematic" for a block bench without it, RTL for the decoder bench and routed for the flow. signoff itself marks every analog row "schematic", because the other blocks are not drawn. The mismatch row is the worst of 30 fixed-seed samples at tt, with its mean and standard deviation under the table. A row that is not met is listed in `signoff/pending` with its reason.
+The figures below come from the CI run named under the table, at three of the four sign-off corners: tt (3.3 V, 27 °C), ss_cold (3.135 V, −40 °C) and ff_hot (3.465 V, 85 °C). The fourth sign-off corner, ss_hot (ss devices, 3.135 V, 85 °C, wcs passives and HBT), is not held by this table yet; its open rows are in `signoff/pending`, and the next table made from a CI run carries it. vm_core is drawn, and every bench simulates its extracted netlist (capacitance only); the other blocks are schematics with junction areas and wire estimates. The last column says what a row's bench simulates: "extracted core" where it holds the drawn vm_core (the other blocks from their schematics), "schematic" for a block bench without it, RTL for the decoder bench and routed for the flow. signoff itself marks every analog row "schematic", because the other blocks are not drawn. The mismatch row is the worst of 30 fixed-seed samples at tt, with its mean and standard deviation under the table. A row that is not met is listed in `signoff/pending` with its reason.
 
 <!-- results start -->
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Netlist |
@@ -118,7 +118,7 @@ The benches also print figures that no row holds, from the same CI run (extracte
 |---|---|---|---|---|---|
 | 64-state mean gain spread over 25 to 31 GHz | phase | 1.28 | 1.39 | 2.20 | dB |
 | phase spread over the 8 gain states, worst phase state | gain | 0.70 | 0.38 | 1.07 | deg |
-| settle time, phase state 0 / 16 / 8 at gain 7 | enable | 10.9 / 10.9 / 10.2 | 11.5 / 11.5 / 14.7 | 10.8 / 10.8 / 10.2 | ns |
+| settle time, phase states 0 / 16 at gain 0 and 8 at gain 7 (the bench's three states, not a bound over every state) | enable | 10.9 / 10.9 / 10.2 | 11.5 / 11.5 / 14.7 | 10.8 / 10.8 / 10.2 | ns |
 | power-down current after a wake and sleep cycle | enable | 0.0051 | 0.012 | 0.011 | uA |
 | largest reverse emitter-base voltage of any HBT | enable | 0.32 | 0.30 | 0.32 | V |
 | largest voltage across an sg13_hv device at the en edges | enable | 3.57 | 3.45 | 3.71 | V |

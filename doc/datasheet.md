@@ -52,7 +52,7 @@ en is independent of the decoder. The control lines may change while en is low, 
 
 - **Enabled.** 9.67 mW from vdd at tt (CI run of commit fea5c1b, extracted core). The quads' current does not depend on the state.
 - **Power-down.** en low. Every bias rail is pulled to vss and no resistor stays across the supply; 0.005 to 0.012 µA from vdd over the corners, also after a wake and sleep cycle (same run).
-- **Wake-up.** From en rising to the output within 0.5 dB and 3° of its final value: 10.9, 14.7 and 10.8 ns at tt, ss_cold and ff_hot against the 20 ns of the specification, worst of phase states 0, 16 and 8 at gain 7 (same run, enable bench). The bias rails are precharged first and the DAC reference is released after them. vb is still 50 to 80 mV below its final value when en falls 20.6 ns after rising (see the known limits).
+- **Wake-up.** From en rising to the output within 0.5 dB and 3° of its final value: 10.9, 14.7 and 10.8 ns at tt, ss_cold and ff_hot against the 20 ns of the specification (same run, enable bench), and 18.5 ns at ss_hot (signoff sim of the enable bench, extracted core, in the failure note on the wake-up at slow and hot), the time to allow. Each is the worst of the three states that the bench runs, phase states 0 and 16 at gain state 0 and phase state 8 at gain state 7, not a bound over every state. The bias rails are precharged first and the DAC reference is released after them. vb is still 50 to 80 mV below its final value when en falls 20.6 ns after rising (see the known limits).
 - **State change.** A load edge moves every changed control line through its level shifter in 0.6 ns (ff_hot) to 1.0 ns (ss_cold). A half-turn phase change settles in 5.2 to 5.8 ns and a one-state change in 1.3 to 2.3 ns, because the quad bases wait for the base rails to recover (see the known limits). A change of the gain word draws up to 0.52 pC from vg, whose 1 pF reservoir and follower hold the dip to about 0.3 V; every gate that is on moves with vg, so the segments keep their shares and a 7 dB step settles in 1.2 to 1.7 ns (same run). The decoder-driven state-change bench measures the time from the load edge to the output within 0.5 dB and 3° of the new state.
 
 <!-- state step start -->
@@ -69,7 +69,7 @@ The decoder drove the phaser in these runs (state_step bench in the CI run of co
 
 ## Results
 
-Every row of the specification at every corner, with its limit and the worst margin over the corners. The corners are tt (3.3 V, 27 °C), ss_cold (3.135 V, −40 °C) and ff_hot (3.465 V, 85 °C). The last column says what the row's bench simulates: "extracted core" is the whole circuit with the drawn vm_core's extracted netlist (capacitance only) and the other blocks as schematics with junction areas and wire estimates; "schematic" is a block bench without the core; "model" is the fitted model; RTL and routed are the decoder's benches. A negative margin is a miss, and every miss is listed in the known limits.
+Every row of the specification at three of the four sign-off corners, with its limit and the worst margin over them: tt (3.3 V, 27 °C), ss_cold (3.135 V, −40 °C) and ff_hot (3.465 V, 85 °C). The fourth sign-off corner, ss_hot (ss devices, 3.135 V, 85 °C, wcs passives and HBT), is not held by this table yet; what is known of it is in the known limits, and the next table made from a CI run carries it. The last column says what the row's bench simulates: "extracted core" is the whole circuit with the drawn vm_core's extracted netlist (capacitance only) and the other blocks as schematics with junction areas and wire estimates; "schematic" is a block bench without the core; "model" is the fitted model; RTL and routed are the decoder's benches. A negative margin is a miss, and every miss is listed in the known limits.
 
 <!-- results start -->
 | Row | Limit | tt | ss_cold | ff_hot | Worst margin | Unit | Netlist |
@@ -137,7 +137,7 @@ The mismatch row runs the whole phaser at 28 GHz and tt for 30 fixed seeds, with
 
 ## Crossings
 
-Each block bench was run once, outside CI, at the pairings of the ranges that the sign-off corners leave out: slow and cold at the high supply, fast and hot at the low supply, and the passives at the opposite corner to the transistors. No block stopped working; the figures are in the crossings note.
+Four crossings were run once, outside CI, on the block benches only: ss devices at −40 °C and 3.465 V, ff devices at 85 °C and 3.135 V, and ss and ff devices at 27 °C and 3.3 V with the passives at the opposite corner to the transistors. Every block row held there; the figures are in the crossings note. The whole-circuit benches were not run at these crossings, and fast devices at −40 °C with the high supply and typical devices at the extremes were not among them. The wake bench's row wake_hbt_vce runs the whole circuit with tt, ss and ff devices at every pairing of −40 and 85 °C with 3.135 and 3.465 V, and there the HBT collector-emitter limit fails: 1.528 V with ff devices at −40 °C and 3.465 V, and 1.513 V with tt devices at −40 °C and 3.465 V, against 1.5 V (signoff sim of the wake bench on commit 0fd6512, extracted core).
 
 ## Decoder
 
@@ -154,13 +154,14 @@ vm_core is drawn in KLayout from the kit's PCells (`layout/vm_core.py`) in 5,489
 Each of these but the stretch row is open in `signoff/pending`, which CI prints, with its recorded attempts in the failure notes.
 
 - **hv overstress on a state change** (3.47, 3.28 and 3.64 V against 3.465 V, met at ss_cold only). The gain stage's gate lines stop at their devices' source level, so its dump gates no longer swing below vss (3.91, 3.80 and 4.08 V before). A polarity-driver inverter's output leaves vss by 0.17 V at tt, and the IDAC's code inverters rise 0.18 V above vdd at ff_hot, where the limit equals vdd.
+- **HBT overstress at wake-up, cold and high supply** (wake_hbt_vce, 1.528 V with ff devices and 1.513 V with tt devices at −40 °C and 3.465 V against 1.5 V). The Q pair carries nearly the whole collector-node voltage about 4 ns after en rises, while vb is still charging the polyphase filter and the released IDAC pulls the tail to ground.
 - **vg recovery after a gain change** (vg_loop_stability). vg is back within 0.5% of its level 4.2 ns after a 0.52 pC kick at tt and ff_hot, and 6.2 ns at ss_cold, against 5 ns. The dip itself does not upset the gain steps, because every gate that is on moves with vg.
 - **Quad bases on a phase change** (pol_drive_settle, 5.39 and 5.42 ns at tt and ss_cold against 1 ns; at ff_hot the rising main base did not come within 10 mV of vqh within the bench's window, so no value). The base charge moves vql by 0.38 to 0.47 V and vqh by 0.24 to 0.26 V, and the rails' followers recover at 20 to 40 µA. Three attempts in the bias cell (a reservoir between the rails kept through power-down, and two faster pull-downs on vql) came to 5.1 to 5.4 ns at tt.
 - **Gain change after a phase change** (state_step_gain, −6.49 dB at tt and ss_cold against −6.5 to −7.5 dB). A 7 dB gain step through the decoder settles within 0.5 dB and 3° in 1.2 to 1.7 ns, but while vql is still coming back from a phase step a few ns earlier, the output stays about 0.3 dB above its settled level.
 - **Gain across the band** (not a row): 2.20 dB of spread in the 64-state mean gain over 25 to 31 GHz at ff_hot against the 2 dB that the transformers were tuned to (1.28 and 1.39 dB at tt and ss_cold). It grew from 1.80 dB when the gain stage's off gate lines moved from vss to the source level; the transformers have not been retuned.
 - **vb at the end of a short enabled window.** vb is 50 to 80 mV low and the IDAC's vcasc 35 to 41 mV high when en falls 20.6 ns after rising; the output is settled by then.
 - **CI time.** 23,298 CPU-seconds for the whole sign-off (CI run of commit fea5c1b) against the 6,000 that a 2-core machine allows in 120 minutes, because plain Newton cannot find the whole circuit's operating point from scratch.
-- **Peak gain** (stretch row, −12 dB) is met at ff_hot only: −12.7, −13.3 and −11.3 dB.
+- **Peak gain** (stretch row, −12 dB) is met at ff_hot only: −12.7, −13.3 and −11.3 dB at tt, ss_cold and ff_hot. These figures leave ss_hot out, where the gain is several dB lower; no CI run has measured it yet.
 
 ## Plots
 
