@@ -59,7 +59,10 @@ while run < 2
     let row = table_$line
     alter v$line dc = row[phase] * high
   end
-  tran 10p 118n 0 10p
+  * 50 ps steps at most: with 10 ps the largest VCE of the committed circuit before the
+  * rails stood on vb was 1.528 V with ff devices at -40 C and 3.465 V, with 50 ps 1.531 V
+  * in under half the CPU time (signoff sim, extracted core)
+  tran 10p 118n 0 50p
   write wake_$&run
   destroy
   let run = run + 1

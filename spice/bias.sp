@@ -43,7 +43,8 @@ xmaster_switch master_low en vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0
 xmaster_park pgate en vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 xiref_switch iref release_b iref_high vdd sg13_hv_pmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xstack_out stack_top pgate vdd vdd sg13_hv_pmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; 40 uA
+xstack_out stack_mid pgate vdd vdd sg13_hv_pmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; 40 uA, the reference stack
+xrail_out rail_top pgate vdd vdd sg13_hv_pmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA, the rail branch
 xvg_out vg_rep pgate vdd vdd sg13_hv_pmos w=6u l=0.6u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u ; 30 uA
 xsink_out ngate pgate vdd vdd sg13_hv_pmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA
 
@@ -72,40 +73,52 @@ xiref_master iref_high pgate vdd vdd sg13_hv_pmos w=9.4u l=0.6u ng=2 as=2.2p ad=
 
 * follower pull-downs
 xsink_diode ngate ngate vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsink_vb vb ngate vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 40 uA, 2 pF of load
+xsink_vb vb ngate vss vss sg13_hv_nmos w=6u l=0.6u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u ; 60 uA: the follower's 40 uA and the rail branch's 20 uA
 xsink_vqh vqh ngate vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 40 uA
 xsink_vql vql ngate vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 20 uA
 xsink_loop loop_gate ngate vss vss sg13_hv_nmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; 80 uA, 200 uA from the pass device when vg dips
 xsink_level vg_in ngate vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 10 uA
 
 * BASE RAILS
-* One stack gives vb = 0.50 V + VBE and vqh = vb + 0.70 V through isolated NMOS followers
-* (bulk to source) whose Vgs the stack replicates at the same 5 uA/um.
+* The reference stack gives vb = 0.48 V + VBE through an isolated NMOS follower (bulk to
+* source) whose Vgs its diode replicates at 1.25 uA/um. The rail branch stands on vb
+* itself: its diode, at the vqh follower's 5 uA/um, and its resistor put the vqh and
+* vg_base followers' gate 0.73 V above vb's, so vqh = vb + 0.70 V and vg's replica stand
+* on vb. While vb charges the polyphase filter at wake-up, the quad rails and the
+* gain-stage gates therefore come up behind it. With vqh on the reference stack, vqh
+* overshot while vb was still 0.4 V low and the IDAC, already released, pulled a tail to
+* ground: a pair saw 1.53 V with ff devices at -40 C and 3.465 V (failure note on the HBT
+* overstress at wake-up, cold and high supply).
 * The HBT runs at 40 uA, about half a quad unit's 78 uA, so the tail sits about
-* VT ln(1.9) below the bottom resistor's 0.50 V. With 0.46 V the tail DAC's switches
-* at ss_hot came out of triode only as vb crept up its last 60 mV, and the wake-up took
-* over 20 ns there (enable bench, signoff sim); 0.50 V gave 18.5 ns.
-xstack_res_high stack_top stack_mid vss rppd w=0.5u l=36.3u ; 18.9 kohm, 0.70 V with the followers' load
-xstack_follow_rep stack_mid stack_mid vb_rep vb_rep sg13_hv_nmos w=8u l=0.6u ng=2 as=1.9p ad=1.9p ps=15.1u pd=15.1u
+* VT ln(1.9) below the bottom resistor's drop. With 0.46 V the tail DAC's switches at
+* ss_hot came out of triode only as vb crept up its last 60 mV; 0.48 V holds vb where
+* 0.50 V did when the stack's current source sat near the edge of saturation.
+xstack_follow_rep stack_mid stack_mid vb_rep vb_rep sg13_hv_nmos w=32u l=0.6u ng=8 as=5.6p ad=5.6p ps=40u pd=40u ; 40 uA, the vb and vql followers' 1.25 uA/um
 xstack_hbt vb_rep vb_rep stack_low vss npn13G2 Nx=1
-xstack_res_low stack_low vss vss rppd w=0.5u l=24.2u ; 12.6 kohm, 0.50 V
+xstack_res_low stack_low vss vss rppd w=0.5u l=23u ; 12.0 kohm, 0.48 V
+xrail_res rail_top rail_mid vss rppd w=0.5u l=68.9u ; 35.9 kohm, 0.72 V: vqh - vb of 0.69 V with the followers' load
+xrail_diode rail_mid rail_mid vb vb sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA into vb, the vqh follower's 5 uA/um
 
 * vb charges the polyphase filter's 1 pF input couplings through its bias resistors, and
-* the last tens of mV go at the follower's gm. A 200 uA follower brought vb within 1% in
-* 8 to 12 ns, but the quad collectors then rose ahead of their emitters at wake-up and an
-* HBT saw 1.53 V at ff_hot, so the follower stays at 40 uA until the wake-up order is
-* reworked.
-xfollow_vqh vdd stack_top vqh vqh sg13_hv_nmos w=8u l=0.6u ng=2 as=2.28p ad=2.28p ps=13.1u pd=13.1u ; 40 uA at the replica's density
-xfollow_vb vdd stack_mid vb vb sg13_hv_nmos w=8u l=0.6u ng=2 as=2.28p ad=2.28p ps=13.1u pd=13.1u ; 40 uA at the replica's density
-xfollow_vql vdd stack_mid vql vql sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* its last tens of mV go at the follower's gm. The follower is four times wide, at 1.25
+* uA/um, for about twice the gm of one at 5 uA/um: vb comes within 1% in 17 to 23 ns
+* instead of 24 to 26 in the bias block bench, and vg, which now stands on vb, with it.
+* A 200 uA follower did it faster, but with vqh and vg on the reference stack it let the
+* interstage centre tap come up ahead of the quad rails, and a quad HBT saw 1.53 V.
+xfollow_vqh vdd rail_top vqh vqh sg13_hv_nmos w=8u l=0.6u ng=2 as=2.28p ad=2.28p ps=13.1u pd=13.1u ; 40 uA at the replica's density
+xfollow_vb vdd stack_mid vb vb sg13_hv_nmos w=32u l=0.6u ng=8 as=5.6p ad=5.6p ps=40u pd=40u ; 40 uA at the replica's density
+xfollow_vql vdd stack_mid vql vql sg13_hv_nmos w=16u l=0.6u ng=4 as=3.04p ad=3.04p ps=22.4u pd=22.4u ; 20 uA at the replica's density
 
 * GAIN-STAGE GATE RAIL
-* Replica: an isolated NMOS at the gain stage's 6 uA/um standing on a copy of vqh, so the
-* quad collectors sit one VBE above the quad emitters. A resistor-referenced 1.85 V base
+* Replica: an isolated NMOS at the gain stage's 6 uA/um standing on a copy of vqh from the
+* rail branch, so the quad collectors sit one VBE above the quad emitters. A resistor-referenced 1.85 V base
 * scaled with vdd and left the quads 0.45 V at ss_cold.
 xvg_rep vg_rep vg_rep vg_base vg_base sg13_hv_nmos w=3.3u l=0.6u ng=1 as=1.12p ad=1.12p ps=7.28u pd=7.28u ; 20 uA, 6 uA/um like the gain stage
-xfollow_vg_base vdd stack_top vg_base vg_base sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA of its own
+xfollow_vg_base vdd rail_top vg_base vg_base sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA of its own
 xsink_vg_base vg_base ngate vss vss sg13_hv_nmos w=3u l=0.6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 30 uA, takes the replica's 20 uA too
+* With vg_base on the rail branch, vg overshot its 0.5% band after the 0.52 pC kick at tt;
+* 150 fF on vg_base held it but slowed vg's start at ss_hot past 20 ns.
+xhold_vg_base vg_base vss cap_cmim w=7u l=7u ; 75 fF, holds the replica's base while vg is kicked
 xvg_level vg_in vg_in vg_rep vdd sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA, the sense PMOS's density
 
 * No NMOS follower fits under vdd here, so vg is a flipped voltage follower: the sense PMOS
@@ -132,7 +145,7 @@ xvg_in_hold vg_in start_window vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad
 * POWER-DOWN
 xpark_loop loop_gate en vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpark_ngate ngate enable_b vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpark_top stack_top enable_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpark_rail rail_top enable_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpark_mid stack_mid enable_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpark_vg_rep vg_rep enable_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * the sense gate is parked high, else the sense PMOS conducts backwards and opens the pass device
