@@ -63,6 +63,10 @@ xptat_unit ptat_base ptat_base vss vss npn13G2 Nx=1
 xptat_start ptat_base pgate vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 0.5 uA, 5% of the unit's current
 xptat_kick ptat_gate kick vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xptat_park ptat_gate en vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* In power-down the wide HBT's collector and base are otherwise held by nothing. Without
+* these the enable bench's power-down operating point at ss_cold failed on the wide HBT.
+xptat_clamp_collector ptat_collector enable_b vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xptat_clamp_base ptat_base enable_b vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Two fifths of iref are PTAT and the rest follows the master. A whole PTAT iref lifts
 * the quads' pole at ss_hot from 24.4 to 30.3 GHz, but at ss_cold it takes the current 13%
@@ -81,10 +85,10 @@ xsink_level vg_in ngate vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p 
 
 * BASE RAILS
 * The reference stack gives vb = 0.48 V + VBE through an isolated NMOS follower (bulk to
-* source) whose Vgs its diode replicates at 1.25 uA/um. The rail branch stands on vb
-* itself: its diode, at the vqh follower's 5 uA/um, and its resistor put the vqh and
-* vg_base followers' gate 0.73 V above vb's, so vqh = vb + 0.70 V and vg's replica stand
-* on vb. While vb charges the polyphase filter at wake-up, the quad rails and the
+* source) whose Vgs its diode replicates at 1.25 uA/um, and vql through a narrower one.
+* The rail branch stands on vb itself: its diode, at the vqh follower's 5 uA/um, and its
+* resistor put the vqh and vg_base followers' gate 0.72 V above vb's, so vqh = vb + 0.69 V
+* and vg's replica stand on vb. While vb charges the polyphase filter at wake-up, the quad rails and the
 * gain-stage gates therefore come up behind it. With vqh on the reference stack, vqh
 * overshot while vb was still 0.4 V low and the IDAC, already released, pulled a tail to
 * ground: a pair saw 1.53 V with ff devices at -40 C and 3.465 V (failure note on the HBT
@@ -93,7 +97,7 @@ xsink_level vg_in ngate vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p 
 * VT ln(1.9) below the bottom resistor's drop. With 0.46 V the tail DAC's switches at
 * ss_hot came out of triode only as vb crept up its last 60 mV; 0.48 V holds vb where
 * 0.50 V did when the stack's current source sat near the edge of saturation.
-xstack_follow_rep stack_mid stack_mid vb_rep vb_rep sg13_hv_nmos w=32u l=0.6u ng=8 as=5.6p ad=5.6p ps=40u pd=40u ; 40 uA, the vb and vql followers' 1.25 uA/um
+xstack_follow_rep stack_mid stack_mid vb_rep vb_rep sg13_hv_nmos w=32u l=0.6u ng=8 as=5.6p ad=5.6p ps=40u pd=40u ; 40 uA, the vb follower's 1.25 uA/um
 xstack_hbt vb_rep vb_rep stack_low vss npn13G2 Nx=1
 xstack_res_low stack_low vss vss rppd w=0.5u l=23u ; 12.0 kohm, 0.48 V
 xrail_res rail_top rail_mid vss rppd w=0.5u l=68.9u ; 35.9 kohm, 0.72 V: vqh - vb of 0.69 V with the followers' load
@@ -105,9 +109,11 @@ xrail_diode rail_mid rail_mid vb vb sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.
 * instead of 24 to 26 in the bias block bench, and vg, which now stands on vb, with it.
 * A 200 uA follower did it faster, but with vqh and vg on the reference stack it let the
 * interstage centre tap come up ahead of the quad rails, and a quad HBT saw 1.53 V.
-xfollow_vqh vdd rail_top vqh vqh sg13_hv_nmos w=8u l=0.6u ng=2 as=2.28p ad=2.28p ps=13.1u pd=13.1u ; 40 uA at the replica's density
+xfollow_vqh vdd rail_top vqh vqh sg13_hv_nmos w=8u l=0.6u ng=2 as=2.28p ad=2.28p ps=13.1u pd=13.1u ; 40 uA at the rail diode's density
 xfollow_vb vdd stack_mid vb vb sg13_hv_nmos w=32u l=0.6u ng=8 as=5.6p ad=5.6p ps=40u pd=40u ; 40 uA at the replica's density
-xfollow_vql vdd stack_mid vql vql sg13_hv_nmos w=16u l=0.6u ng=4 as=3.04p ad=3.04p ps=22.4u pd=22.4u ; 20 uA at the replica's density
+* vql's follower runs at 5 uA/um, so vql sits 0.15 V below vb. Four times wide, at the
+* replica's density, it left state_step_gain at -6.42 dB at ss_cold against -6.46 dB.
+xfollow_vql vdd stack_mid vql vql sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA
 
 * GAIN-STAGE GATE RAIL
 * Replica: an isolated NMOS at the gain stage's 6 uA/um standing on a copy of vqh from the
