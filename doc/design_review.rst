@@ -118,6 +118,11 @@ First cut
      - ``enable`` bench: ``settle_time``, ``hbt_vce``, ``powerdown_current``,
        ``supply_power``, and the printed ``bias_settle_ns`` and
        ``tail_min_asleep_v``.
+   * - The enable bench paired ff devices only with 85 C; at -40 C and 3.465 V a
+       pair reached 1.53 V at wake-up.
+     - serious
+     - vqh and vg's replica stand on vb; vb's follower four times wide.
+     - ``wake_hbt_vce`` row (``wake`` bench, twelve crossings).
    * - 3.86 to 3.99 V across sg13_hv devices at control edges.
      - serious
      - Level-shifter pull-downs switched at the source with charge cancellation;

@@ -28,3 +28,34 @@ def test_margin_needs_values_and_a_limit():
         results_table.worst_margin([], (None, 1.0))
     with pytest.raises(ValueError):
         results_table.worst_margin([1.0], (None, None))
+
+
+def write_values(path, rows):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},V,schematic\n"
+                                                             for row, where, value in rows))
+
+
+@pytest.mark.parametrize("order", [(1.25, 1.04), (1.04, 1.25)])
+def test_pairings_give_the_worst_and_no_statistics(tmp_path, order):
+    values = tmp_path / "values.csv"
+    write_values(values, [("wake_hbt_vce", "tt temp=-40 vdd=3.465", order[0]),
+                          ("wake_hbt_vce", "tt temp=85 vdd=3.135", order[1])])
+    table, samples, _, _ = results_table.read_values([values])
+    assert table[("wake_hbt_vce", "tt")] == pytest.approx(1.25)
+    assert samples == {}
+
+
+def test_samples_give_statistics(tmp_path):
+    values = tmp_path / "values.csv"
+    write_values(values, [("mismatch_rms_phase_error", "tt sample 1", 1.0),
+                          ("mismatch_rms_phase_error", "tt sample 2", 3.0)])
+    table, samples, units, _ = results_table.read_values([values])
+    assert table[("mismatch_rms_phase_error", "tt")] == pytest.approx(3.0)
+    assert samples[("mismatch_rms_phase_error", "tt")] == [1.0, 3.0]
+    line, = results_table.statistics(samples, units)
+    assert "mean 2" in line and "worst 3" in line
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        results_table.read_values([tmp_path / "absent.csv"])

@@ -37,13 +37,16 @@ def read_values(paths, lower_is_worse=()):
         with open(path) as handle:
             rows += list(csv.DictReader(handle))
     for row in rows:
-        where = row["where"].split()[0]
+        where = row["where"].split()
         value = float(row["value"])
-        key = (row["row"], where)
-        # mismatch samples: keep the worst figure of the corner
+        key = (row["row"], where[0])
+        # mismatch samples ("tt sample 3") and a row's supply and temperature pairings
+        # ("tt temp=-40 vdd=3.465"): keep the worst figure of the corner; only samples
+        # get statistics
         pick = min if row["row"] in lower_is_worse else max
         table[key] = pick(table.get(key, value), value)
-        samples.setdefault(key, []).append(value)
+        if "sample" in where[1:2]:
+            samples.setdefault(key, []).append(value)
         units[row["row"]] = row["unit"]
         kinds[row["row"]] = row["netlist"]
     return table, samples, units, kinds

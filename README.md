@@ -47,7 +47,7 @@ The phase word k (0 to 63) selects row k of `tables/phase_states.csv`, which giv
 | gain | in | 3 | gain state 0 (maximum) to 7 |
 | idac, mi, mq, ai, aq, gsw | out | 7, 1, 1, 1, 1, 7 | to the level shifters of the phaser |
 
-The decoder bench (`benches/decoder/`) runs in Icarus and checks all 512 words in order, again shuffled with idle gaps and 16 resets in between, against words built from the same tables in Python, and counts unknown output bits after every reset. The flow bench (`benches/flow/`, `flow/decoder/`) takes the decoder through the kit's stock OpenROAD flow at 10 ns with the slow and fast Liberty corners and a 5% derate. Its figures are in the results table. In the same CI run the routed decoder has 174 standard cells (18 registers) and 2,279 um2 of cells on a 14,138 um2 die.
+The decoder bench (`benches/decoder/`) runs in Icarus and checks all 512 words in order, again shuffled with idle gaps and 16 resets in between, against words built from the same tables in Python, and counts unknown output bits after every reset. The flow bench (`benches/flow/`, `flow/decoder/`) takes the decoder through the kit's stock OpenROAD flow at 10 ns with the slow and fast Liberty corners and a 5% derate. Its figures are in the results table. In the run named under the results table the routed decoder has 174 standard cells (18 registers) and 2,279 um2 of cells on a 14,138 um2 die.
 
 The state-step bench (`benches/state_step.sp`) puts the decoder inside an analog run. Icarus runs the RTL in ngspice's d_cosim (the run compiles it first, so a fault in the RTL reaches this bench too), and its outputs drive the phaser's 18 control inputs through bridges with 100 ps edges and the same 1 kohm as the other benches. With a 28 GHz tone on, three load strobes move the phaser by a half turn (state 0 to 32), by one state (32 to 33) and by 7 dB (gain 0 to 7), and the bench prints the time from each load edge to the output within 0.5 dB and 3° of its new state, and the largest hv device voltage. The other analog benches drive the control inputs from sources (`benches/control_lines.inc`).
 
@@ -63,76 +63,71 @@ It predicts all 64 × 8 states over 25 to 31 GHz. The bench fits it, compares it
 
 ## Results
 
-The figures below come from the CI run named under the table, at three of the four sign-off corners: tt (3.3 V, 27 °C), ss_cold (3.135 V, −40 °C) and ff_hot (3.465 V, 85 °C). The fourth sign-off corner, ss_hot (ss devices, 3.135 V, 85 °C, wcs passives and HBT), is not held by this table yet; its open rows are in `signoff/pending`, and the next table made from a CI run carries it. vm_core is drawn, and every bench simulates its extracted netlist (capacitance only); the other blocks are schematics with junction areas and wire estimates. The last column says what a row's bench simulates: "extracted core" where it holds the drawn vm_core (the other blocks from their schematics), "schematic" for a block bench without it, RTL for the decoder bench and routed for the flow. signoff itself marks every analog row "schematic", because the other blocks are not drawn. The mismatch row is the worst of 30 fixed-seed samples at tt, with its mean and standard deviation under the table. A row that is not met is listed in `signoff/pending` with its reason.
+The figures below come from the run named under the table, at the four sign-off corners: tt (3.3 V, 27 °C), ss_cold (ss, 3.135 V, −40 °C), ff_hot (ff, 3.465 V, 85 °C) and ss_hot (ss, 3.135 V, 85 °C); the slow and fast corners carry their passive and HBT corners. That run is the sign-off command that CI runs, made on the working tree of the named commit; it is not a CI run. wake_hbt_vce runs each corner's devices and passives at every pairing of −40 and 85 °C with 3.135 and 3.465 V and gives the worst pairing; ss_cold would repeat ss_hot's runs and is left out. vm_core is drawn, and every bench simulates its extracted netlist (capacitance only); the other blocks are schematics with junction areas and wire estimates. The last column says what a row's bench simulates: "extracted core" where it holds the drawn vm_core (the other blocks from their schematics), "schematic" for a block bench without it, RTL for the decoder bench and routed for the flow. signoff itself marks every analog row "schematic", because the other blocks are not drawn. The mismatch row is the worst of 30 fixed-seed samples at tt, with its mean and standard deviation under the table. A row that is not met is listed in `signoff/pending` with its reason.
 
 <!-- results start -->
-| Row | Limit | tt | ss_cold | ff_hot | Unit | Netlist |
-|---|---|---|---|---|---|---|
-| rms_phase_error | <= 3 | 0.4033 | 1.131 | 1.517 | deg | extracted core |
-| rms_gain_error | <= 0.6 | 0.3603 | 0.3317 | 0.4006 | dB | extracted core |
-| gain_step_error | <= 0.5 | 0.1753 | 0.224 | 0.1129 | dB | extracted core |
-| mismatch_rms_phase_error | <= 4 | 1.44 |  |  | deg | extracted core |
-| settle_time | <= 20 | 10.95 | 14.68 | 10.77 | ns | extracted core |
-| powerdown_current | <= 2 | 0.005091 | 0.01188 | 0.01104 | uA | extracted core |
-| hbt_vce | <= 1.5 | 1.381 | 1.217 | 1.457 | V | extracted core |
-| supply_power | <= 10 | 9.675 |  |  | mW | extracted core |
-| function_sweep | <= 3 | 0.4237 |  |  | deg | extracted core |
-| function_monotonic | >= 64 | 64 | 64 | 64 | steps | extracted core |
-| model_agreement | <= 0.7 | 0.002361 | 0.122 | 0.1072 | deg | model, fitted to the extracted core |
-| decoder_bench | <= 0 | 0 |  |  | mismatches | RTL |
-| decoder_reset | <= 0 | 0 |  |  | bits | RTL |
-| flow_setup_slack | >= 0 | 5.492 |  |  | ns | routed |
-| flow_hold_slack | >= 0 | 0.1817 |  |  | ns | routed |
-| flow_violations | <= 0 | 0 |  |  | violations | routed |
-| rms_phase_error_typical | <= 1.5 (stretch) | 0.4033 |  |  | deg | extracted core |
-| peak_gain | >= -12 (stretch) | -12.7 | -13.28 | -11.27 | dB | extracted core |
-| state_step_control | <= 0 | 0 | 0 | 0 | pins | extracted core |
-| state_step_gain | >= -7.5 <= -6.5 | -6.489 | -6.491 | -6.549 | dB | extracted core |
-| ppf_quadrature | <= 3 | 0.2138 | 1.801 | 2.508 | deg | model, fitted to the extracted core |
-| hv_overstress | <= 3.465 | 3.47 | 3.284 | 3.642 | V | extracted core |
-| collector_current_constant | <= 1 | 0.5849 | 0.4232 | 0.7713 | % | extracted core |
-| hbt_headroom | >= 0.4 | 0.5801 | 0.5303 | 0.6289 | V | extracted core |
-| idac_sink_saturation | >= 0.02 | 0.08328 | 0.07613 | 0.07519 | V | schematic |
-| collector_pole | >= 35 | 38.69 | 37.28 | 43.38 | GHz | extracted core |
-| level_shifter_delay | <= 1000 | 720.8 | 989.7 | 622.5 | ps | schematic |
-| vg_loop_startup | <= 20 | 12.17 | 15.03 | 11.72 | ns | schematic |
-| vg_loop_stability | <= 5 | 4.225 | 6.185 | 4.165 | ns | schematic |
-| gain_stage_step_error | <= 0.5 | 0.1376 | 0.1471 | 0.1499 | dB | schematic |
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot | Unit | Netlist |
+|---|---|---|---|---|---|---|---|
+| rms_phase_error | <= 3 | 0.378 | 1.119 | 1.523 | 0.8889 | deg | extracted core |
+| rms_gain_error | <= 0.6 | 0.3573 | 0.3383 | 0.392 | 0.3581 | dB | extracted core |
+| gain_step_error | <= 0.5 | 0.1753 | 0.2165 | 0.1156 | 0.1639 | dB | extracted core |
+| mismatch_rms_phase_error | <= 4 | 1.558 |  |  |  | deg | extracted core |
+| settle_time | <= 20 | 10.68 | 11.34 | 8.393 | 12.57 | ns | extracted core |
+| powerdown_current | <= 2 | 0.004795 | 0.01216 | 0.01118 | 0.02959 | uA | extracted core |
+| hbt_vce | <= 1.5 | 1.141 | 1.144 | 1.304 | 1.091 | V | extracted core |
+| supply_power | <= 10 | 9.774 |  |  |  | mW | extracted core |
+| function_sweep | <= 3 | 0.3975 |  |  |  | deg | extracted core |
+| function_monotonic | >= 64 | 64 | 64 | 64 | 64 | steps | extracted core |
+| model_agreement | <= 0.7 | 0.003299 | 0.09841 | 0.1088 | 0.06217 | deg | model, fitted to the extracted core |
+| decoder_bench | <= 0 | 0 |  |  |  | mismatches | RTL |
+| decoder_reset | <= 0 | 0 |  |  |  | bits | RTL |
+| flow_setup_slack | >= 0 | 5.492 |  |  |  | ns | routed |
+| flow_hold_slack | >= 0 | 0.1817 |  |  |  | ns | routed |
+| flow_violations | <= 0 | 0 |  |  |  | violations | routed |
+| rms_phase_error_typical | <= 1.5 (stretch) | 0.378 |  |  |  | deg | extracted core |
+| peak_gain | >= -12 (stretch) | -12.48 | -13.73 | -10.61 | -17.74 | dB | extracted core |
+| state_step_control | <= 0 | 0 | 0 | 0 | 0 | pins | extracted core |
+| state_step_gain | >= -7.5 <= -6.5 | -6.477 | -6.461 | -6.534 | -6.472 | dB | extracted core |
+| ppf_quadrature | <= 3 | 0.2138 | 1.801 | 2.508 | 1.665 | deg | model, fitted to the extracted core |
+| wake_hbt_vce | <= 1.5 | 1.252 |  | 1.238 | 1.262 | V | extracted core |
+| hv_overstress | <= 3.465 | 3.47 | 3.283 | 3.642 | 3.284 | V | extracted core |
+| collector_current_constant | <= 1 | 0.4269 | 0.3609 | 0.4967 | 0.4805 | % | extracted core |
+| hbt_headroom | >= 0.4 | 0.5809 | 0.5386 | 0.6248 | 0.4789 | V | extracted core |
+| idac_sink_saturation | >= 0.02 | 0.08398 | 0.07329 | 0.07505 | 0.06032 | V | schematic |
+| collector_pole | >= 35 | 39.47 | 36.05 | 46.08 | 27.21 | GHz | extracted core |
+| level_shifter_delay | <= 1000 | 726.2 | 994.6 | 628.4 | 1154 | ps | schematic |
+| pol_drive_settle | <= 1000 | 1.433e+04 | 1.526e+04 | 1.311e+04 | 1.785e+04 | ps | schematic |
+| vg_loop_startup | <= 20 | 14.91 | 17.15 | 13.53 | 19.65 | ns | schematic |
+| vg_loop_stability | <= 5 | 4.255 | 6.215 | 4.005 | 5.215 | ns | schematic |
+| gain_stage_step_error | <= 0.5 | 0.1376 | 0.1471 | 0.1499 | 0.0727 | dB | schematic |
 
-mismatch_rms_phase_error at tt over 30 samples: worst 1.44, mean 0.8646, standard deviation 0.262 deg.
-Figures from the CI run (.ci/run in a clean clone with an empty HOME) of commit fea5c1b.
+mismatch_rms_phase_error at tt over 30 samples: worst 1.558, mean 0.7786, standard deviation 0.2424 deg.
+Figures from the signoff run of commit f262c3f (signoff run signoff/phaser.toml with the project's venv, 8 cores, in the working tree: the command that CI runs, not a CI run).
 <!-- results end -->
 
-Every row is met at every corner in that run except the ones listed in `signoff/pending`, which CI prints:
+Every row is met at every corner in that run except the open items in `signoff/pending`, which CI prints with their figures and recorded attempts. peak_gain, a stretch row, is met at ff_hot only.
 
-- hv_overstress, 3.47, 3.28 and 3.64 V against 3.465 V (met at ss_cold only). The gain stage's gate lines now stop at their devices' source level instead of at vss, so its dump gates no longer swing below vss (3.91, 3.80 and 4.08 V before). The worst devices are now a polarity-driver inverter whose output leaves vss by 0.17 V at tt and the IDAC's code inverters, whose outputs rise 0.18 V above vdd at ff_hot, where the limit equals vdd.
-- vg_loop_stability, 6.19 ns at ss_cold against 5 ns (4.2 ns at tt and ff_hot). The bias bench takes the gain stage's real gate charge, 0.52 pC now that the lines stop at the source level (1.47 pC before), and vg has a 1 pF reservoir and a follower that can add about 200 uA. At ss_cold the follower's pass device has 0.36 V of headroom.
-- pol_drive_settle, 5.39 and 5.42 ns at tt and ss_cold against 1 ns; at ff_hot the rising main base did not come within 10 mV of vqh before the end of the bench's window, so the row has no value there and the table above leaves it out (5.34 ns in the run of e4d3305). The base charge moves vql by 0.38 to 0.47 V and vqh by 0.24 to 0.26 V when the bits switch, and the rails' followers bring them back at 20 to 40 uA. A half-turn phase step therefore settles in 5.2 to 5.8 ns.
-- state_step_gain, −6.489 and −6.491 dB at tt and ss_cold against −6.5 to −7.5 dB (−6.549 dB at ff_hot, met). The 7 dB step through the decoder settles within 0.5 dB and 3° in 1.2 to 1.7 ns, but over the last ns of the window vql is still coming back from the phase step 4 ns earlier, so the output sits about 0.3 dB above its settled level (−6.83 dB in the gain bench at tt). The cause is pol_drive_settle's.
-- peak_gain, a stretch row, is met at ff_hot only.
-- gain_band_spread, not a row: the 64-state mean gain varies by 2.20 dB over the band at ff_hot against the 2 dB that the transformers were tuned to (1.28 and 1.39 dB at tt and ss_cold, 1.04, 1.78 and 1.80 dB before the gate-line change). The transformers have not been retuned since.
+The benches also print figures that no row holds, from the same run (extracted core):
 
-The benches also print figures that no row holds, from the same CI run (extracted core):
+| Figure | Bench | tt | ss_cold | ff_hot | ss_hot | Unit |
+|---|---|---|---|---|---|---|
+| 64-state mean gain spread over 25 to 31 GHz | phase | 1.30 | 1.42 | 2.27 | 1.20 | dB |
+| phase spread over the 8 gain states, worst phase state | gain | 0.73 | 0.36 | 1.15 | 0.69 | deg |
+| settle time, phase states 0 / 16 at gain 0 and 8 at gain 7 (the bench's three states, not a bound over every state) | enable | 7.4 / 7.4 / 10.7 | 11.3 / 11.3 / 11.3 | 8.4 / 8.4 / 8.3 | 12.6 / 12.6 / 12.3 | ns |
+| power-down current after a wake and sleep cycle | enable | 0.0048 | 0.012 | 0.011 | 0.030 | uA |
+| largest reverse emitter-base voltage of any HBT | enable | 0.52 | 0.58 | 0.43 | 0.45 | V |
+| largest voltage across an sg13_hv device at the en edges | enable | 3.57 | 3.40 | 3.71 | 3.39 | V |
+| lowest tail voltage after en falls | enable | -0.094 | -0.081 | -0.097 | -0.097 | V |
+| last bias rail within 10 mV of its final value, after en rises | enable | 20.7 | 20.7 | 20.2 | 20.7 | ns |
+| collector-node capacitance | vm_core_blk | 64.9 | 70.4 | 58.4 | 74.7 | fF |
+| auxiliary weight, inverted over in phase (ideal 0.75) | vm_core_blk | 0.744 | 0.743 | 0.745 | 0.740 | |
+| rise of vql when mi and ai switch | pol_drive_blk | 470 | 414 | 508 | 400 | mV |
+| vg dip under the 0.52 pC kick | bias_blk | 312 | 304 | 326 | 302 | mV |
+| load edge to 0.5 dB and 3° of the new state, half turn / one state / 7 dB gain step, through the decoder | state_step | 4.73 / 1.88 / 1.36 | 5.18 / 2.38 / 1.71 | 4.50 / 1.25 / 1.18 | 5.59 / 1.96 / 1.68 | ns |
+| largest voltage across an sg13_hv device while the decoder steps | state_step | 3.51 | 3.32 | 3.69 | 3.31 | V |
+| largest reverse emitter-base voltage of any HBT while the decoder steps | state_step | 0.99 | 0.78 | 1.16 | 0.80 | V |
 
-| Figure | Bench | tt | ss_cold | ff_hot | Unit |
-|---|---|---|---|---|---|
-| 64-state mean gain spread over 25 to 31 GHz | phase | 1.28 | 1.39 | 2.20 | dB |
-| phase spread over the 8 gain states, worst phase state | gain | 0.70 | 0.38 | 1.07 | deg |
-| settle time, phase states 0 / 16 at gain 0 and 8 at gain 7 (the bench's three states, not a bound over every state) | enable | 10.9 / 10.9 / 10.2 | 11.5 / 11.5 / 14.7 | 10.8 / 10.8 / 10.2 | ns |
-| power-down current after a wake and sleep cycle | enable | 0.0051 | 0.012 | 0.011 | uA |
-| largest reverse emitter-base voltage of any HBT | enable | 0.32 | 0.30 | 0.32 | V |
-| largest voltage across an sg13_hv device at the en edges | enable | 3.57 | 3.45 | 3.71 | V |
-| lowest tail voltage after en falls | enable | -0.096 | -0.085 | -0.098 | V |
-| last bias rail within 10 mV of its final value, after en rises | enable | 20.7 | 20.7 | 20.7 | ns |
-| collector-node capacitance | vm_core_blk | 65.4 | 70.2 | 59.5 | fF |
-| auxiliary weight, inverted over in phase (ideal 0.75) | vm_core_blk | 0.744 | 0.743 | 0.745 | |
-| rise of vql when mi and ai switch | pol_drive_blk | 432 | 378 | 473 | mV |
-| vg dip under the 0.52 pC kick | bias_blk | 314 | 305 | 327 | mV |
-| load edge to 0.5 dB and 3° of the new state, half turn / one state / 7 dB gain step, through the decoder | state_step | 5.38 / 1.84 / 1.36 | 5.82 / 2.29 / 1.71 | 5.23 / 1.25 / 1.20 | ns |
-| largest voltage across an sg13_hv device while the decoder steps | state_step | 3.51 | 3.32 | 3.69 | V |
-| largest reverse emitter-base voltage of any HBT while the decoder steps | state_step | 0.88 | 0.67 | 1.05 | V |
-
-The lowest HBT collector-emitter voltage over the enabled operating points that the enable bench prints (down to -0.23 V at ss_cold) belongs to the pair of a path with no tail current, whose tail floats a little above its collectors; the conducting devices are judged by hbt_headroom. The bias settle figure reads the whole enabled window at every corner, because vb is still 50 to 80 mV below its final value and the IDAC's vcasc 35 to 41 mV above it when en falls (open item vb_settling).
+The lowest HBT collector-emitter voltage over the enabled operating points that the enable bench prints (down to -0.22 V at ss_cold) belongs to the pair of a path with no tail current, whose tail floats a little above its collectors; the conducting devices are judged by hbt_headroom. The bias settle figure reads the whole enabled window at every corner except ff_hot, because when en falls vb is still 5 to 27 mV below its final value, vqh 8 to 35 mV and vg 6 to 29 mV below theirs, and vql up to 31 mV above its own (open item vb_settling). The reverse emitter-base voltage while the decoder steps reaches 1.16 V at ff_hot, against the BVEBO of about 1 V in the architecture (1.05 V before vql moved 0.125 V lower; open item veb_reverse_state_step).
 
 ![Phase error and gain of the 64 states at tt](doc/plots/phase_states_tt.png)
 
