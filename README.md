@@ -63,7 +63,7 @@ It predicts all 64 × 8 states over 25 to 31 GHz. The bench fits it, compares it
 
 ## Results
 
-The figures below come from the run named under the table, at the four sign-off corners: tt (3.3 V, 27 °C), ss_cold (ss, 3.135 V, −40 °C), ff_hot (ff, 3.465 V, 85 °C) and ss_hot (ss, 3.135 V, 85 °C); the slow and fast corners carry their passive and HBT corners. That run is the sign-off command that CI runs, made on the working tree of the named commit; it is not a CI run. wake_hbt_vce runs each corner's devices and passives at every pairing of −40 and 85 °C with 3.135 and 3.465 V and gives the worst pairing; ss_cold would repeat ss_hot's runs and is left out. vm_core is drawn, and every bench simulates its extracted netlist (capacitance only); the other blocks are schematics with junction areas and wire estimates. The last column says what a row's bench simulates: "extracted core" where it holds the drawn vm_core (the other blocks from their schematics), "schematic" for a block bench without it, RTL for the decoder bench and routed for the flow. signoff itself marks every analog row "schematic", because the other blocks are not drawn. The mismatch row is the worst of 30 fixed-seed samples at tt, with its mean and standard deviation under the table. A row that is not met is listed in `signoff/pending` with its reason.
+The figures below come from the run named under the table, at the four sign-off corners: tt (3.3 V, 27 °C), ss_cold (ss, 3.135 V, −40 °C), ff_hot (ff, 3.465 V, 85 °C) and ss_hot (ss, 3.135 V, 85 °C); the slow and fast corners carry their passive and HBT corners. wake_hbt_vce runs each corner's devices and passives at every pairing of −40 and 85 °C with 3.135 and 3.465 V and gives the worst pairing; ss_cold would repeat ss_hot's runs and is left out. vm_core is drawn, and every bench simulates its extracted netlist (capacitance only); the other blocks are schematics with junction areas and wire estimates. The last column says what a row's bench simulates: "extracted core" where it holds the drawn vm_core (the other blocks from their schematics), "schematic" for a block bench without it, RTL for the decoder bench and routed for the flow. signoff itself marks every analog row "schematic", because the other blocks are not drawn. The mismatch row is the worst of 30 fixed-seed samples at tt, with its mean and standard deviation under the table. A row that is not met is listed in `signoff/pending` with its reason.
 
 <!-- results start -->
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | Unit | Netlist |
@@ -102,7 +102,7 @@ The figures below come from the run named under the table, at the four sign-off 
 | gain_stage_step_error | <= 0.5 | 0.1376 | 0.1471 | 0.1499 | 0.0727 | dB | schematic |
 
 mismatch_rms_phase_error at tt over 30 samples: worst 1.558, mean 0.7786, standard deviation 0.2424 deg.
-Figures from the signoff run of commit f262c3f (signoff run signoff/phaser.toml with the project's venv, 8 cores, in the working tree: the command that CI runs, not a CI run).
+Figures from the CI run (.ci/run in a clean clone with an empty HOME, 8 cores) of commit 6db2eaf.
 <!-- results end -->
 
 Every row is met at every corner in that run except the open items in `signoff/pending`, which CI prints with their figures and recorded attempts. peak_gain, a stretch row, is met at ff_hot only.
@@ -144,7 +144,7 @@ make sweep        # installs what is needed, sweeps all 64 x 8 states at tt and 
 bash .ci/run      # installs what is needed, runs the unit tests and the whole sign-off
 ```
 
-The CI run named under the results table (commit fea5c1b, a clean clone with an empty HOME) ended with SIGNOFF OPEN for the phaser configuration (every miss is on the pending list, and the three planted faults of that configuration were caught) and SIGNOFF PASS for vm_core (DRC clean, LVS matching, the planted layout fault caught, phase bench on the extracted core at 0.40, 1.13 and 1.52 deg), and exit 0. It took 3,818 s of wall time on 8 cores and 23,298 CPU-seconds (user plus system of every child, as .ci/run prints them). The run of commit e4d3305 took 4,911 s and 29,278 CPU-seconds, but it shared the machine with another CI run for its first hour, so the two counts do not measure the change between them; the run of b7edd36, before the model and state-step benches, took 24,860. That is about four times the 6,000 CPU-seconds that would let CI finish within its 120 minutes on a 2-core machine: at that count a 2-core run would take about 11,700 s, so the run pinned to two cores (`taskset -c 0,1 bash .ci/run`) was not made. Nearly all of it is about 5,500 operating points of the whole circuit or the vm_core block bench, which plain Newton cannot find from scratch, and the transients of the enable, state-step and polarity-driver benches. Stepping gmin down by 3 instead of 10 took about a quarter off each operating point with the same figures; the other attempts are in the operating-point note in `doc/failures/`, and the budget is the open item cpu_budget in `signoff/pending`.
+The CI run named under the results table (commit 6db2eaf, a clean clone with an empty HOME) ended with SIGNOFF OPEN for the phaser configuration (every miss is on the pending list, and the three planted faults of that configuration were caught) and SIGNOFF PASS for vm_core (DRC clean, LVS matching, the planted layout fault caught, phase bench on the extracted core at 0.38, 1.12, 1.52 and 0.89 deg at tt, ss_cold, ff_hot and ss_hot), and exit 0. It took 1,131 s of wall time on 8 cores and 7,677 CPU-seconds (user plus system of every child, as .ci/run prints them); the CI run of commit fea5c1b, before the operating-point seeds, took 23,298. That is over the 6,000 CPU-seconds that would leave room within CI's 120 minutes on a 2-core machine; a run of the same commit pinned to two cores (`taskset -c 0,1 bash .ci/run`) was started but had not finished when these figures were written, so its time is not recorded. Most of the count is operating points of the whole circuit, which plain Newton cannot find from scratch and which the seeds shorten, and the transients of the enable, state-step, wake and polarity-driver benches; the attempts are in the operating-point note in `doc/failures/`, and the budget is the open item cpu_budget in `signoff/pending`.
 
 The sign-off command `signoff` is a required tool and comes with the machine, as do ngspice 45, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `make check` runs `pytest`, draws vm_core (`make layout`, into `build/gds/`, never committed), compiles the seed element of the operating points (`build/seed.osdi`) and then runs `signoff run` whole on each configuration in `signoff/`: `phaser.toml` (every row of the specification, kind models) and `vm_core.toml` (the drawn core: DRC, LVS, extraction and the phase bench on its extracted netlist, kind analog). The last line that `signoff` prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is on the pending list, `signoff/pending`, which CI prints.
 

@@ -50,7 +50,7 @@ en is independent of the decoder. The control lines may change while en is low, 
 
 ## Operating modes
 
-- **Enabled.** 9.77 mW from vdd at tt (signoff run of commit f262c3f, the run of the results table, extracted core). The quads' current does not depend on the state.
+- **Enabled.** 9.77 mW from vdd at tt (CI run of commit 6db2eaf, the run of the results table, extracted core). The quads' current does not depend on the state.
 - **Power-down.** en low. Every bias rail is pulled to vss and no resistor stays across the supply; 0.005 to 0.030 µA from vdd over the four corners, also after a wake and sleep cycle (same run).
 - **Wake-up.** From en rising to the output within 0.5 dB and 3° of its final value: 10.7, 11.3, 8.4 and 12.6 ns at tt, ss_cold, ff_hot and ss_hot against the 20 ns of the specification (same run, enable bench). Each is the worst of the three states that the bench runs, phase states 0 and 16 at gain state 0 and phase state 8 at gain state 7, not a bound over every state. The bias rails are precharged first and the DAC reference is released after them; vqh and vg's replica stand on vb, so the quad rails and the gain-stage gates come up behind it. When en falls 20.6 ns after rising, vb is still 5 to 27 mV below its final value (see the known limits).
 - **State change.** A load edge moves every changed control line through its level shifter in 0.6 ns (ff_hot) to 1.0 ns (ss_cold). A half-turn phase change settles in 4.5 to 5.6 ns and a one-state change in 1.3 to 2.4 ns, because the quad bases wait for the base rails to recover (see the known limits). A change of the gain word draws up to 0.52 pC from vg, whose 1 pF reservoir and follower hold the dip to about 0.3 V; every gate that is on moves with vg, so the segments keep their shares and a 7 dB step settles in 1.2 to 1.7 ns (same run). The decoder-driven state-change bench measures the time from the load edge to the output within 0.5 dB and 3° of the new state.
@@ -64,7 +64,7 @@ en is independent of the decoder. The control lines may change while en is low, 
 | output change over the last ns of the gain step's 6 ns window | −6.48 dB | −6.46 dB | −6.53 dB | −6.47 dB |
 | largest voltage across an sg13_hv device over the run | 3.51 V | 3.32 V | 3.69 V | 3.31 V |
 
-The decoder drove the phaser in these runs (state_step bench in the signoff run of commit f262c3f, extracted core, schematic blocks); every control pin was at the table's level before each next load (state_step_control row). The half turn is set by the quad bases waiting for vql. The 7 dB gain step settles within 0.5 dB and 3° in under 2 ns, but 4 to 6 ns after it the output is still a few tenths of a dB above its settled level, because vql is still coming back from the phase step before it; the state_step_gain row (−6.5 to −7.5 dB) is missed by 0.02 to 0.04 dB at tt, ss_cold and ss_hot. An HBT's emitter-base junction is reverse biased by up to 0.99, 0.78, 1.16 and 0.80 V during the steps, which no row holds, against the BVEBO of about 1 V in the architecture (0.43 to 0.58 V at the en edges).
+The decoder drove the phaser in these runs (state_step bench in the CI run of commit 6db2eaf, extracted core, schematic blocks); every control pin was at the table's level before each next load (state_step_control row). The half turn is set by the quad bases waiting for vql. The 7 dB gain step settles within 0.5 dB and 3° in under 2 ns, but 4 to 6 ns after it the output is still a few tenths of a dB above its settled level, because vql is still coming back from the phase step before it; the state_step_gain row (−6.5 to −7.5 dB) is missed by 0.02 to 0.04 dB at tt, ss_cold and ss_hot. An HBT's emitter-base junction is reverse biased by up to 0.99, 0.78, 1.16 and 0.80 V during the steps, which no row holds, against the BVEBO of about 1 V in the architecture (0.43 to 0.58 V at the en edges).
 <!-- state step end -->
 
 ## Results
@@ -108,7 +108,7 @@ Every row of the specification at the four sign-off corners, with its limit and 
 | gain_stage_step_error | <= 0.5 | 0.1376 | 0.1471 | 0.1499 | 0.0727 | 0.3501 | dB | schematic |
 
 mismatch_rms_phase_error at tt over 30 samples: worst 1.558, mean 0.7786, standard deviation 0.2424 deg.
-Figures from the signoff run of commit f262c3f (signoff run signoff/phaser.toml with the project's venv, 8 cores, in the working tree: the command that CI runs, not a CI run).
+Figures from the CI run (.ci/run in a clean clone with an empty HOME, 8 cores) of commit 6db2eaf.
 <!-- results end -->
 
 ## Error budget
@@ -135,11 +135,11 @@ The budget makes two things plain. At the corners, most of the error is the tt t
 
 ## Mismatch
 
-The mismatch row runs the whole phaser at 28 GHz and tt for 30 fixed seeds, with the kit's mismatch models on every device. In the signoff run of commit f262c3f the worst sample gave 1.56°, the mean 0.78° and the standard deviation 0.24°, against 4°. The split among device classes (HBTs, MOS, passives) is in the mismatch note.
+The mismatch row runs the whole phaser at 28 GHz and tt for 30 fixed seeds, with the kit's mismatch models on every device. In the CI run of commit 6db2eaf the worst sample gave 1.56°, the mean 0.78° and the standard deviation 0.24°, against 4°. The split among device classes (HBTs, MOS, passives) is in the mismatch note.
 
 ## Crossings
 
-Four crossings were run once, outside CI, on the block benches only: ss devices at −40 °C and 3.465 V, ff devices at 85 °C and 3.135 V, and ss and ff devices at 27 °C and 3.3 V with the passives at the opposite corner to the transistors. Every block row held there; the figures are in the crossings note. The other whole-circuit benches were not run at these crossings, and fast devices at −40 °C with the high supply and typical devices at the extremes were not among them. The wake bench's row wake_hbt_vce runs the whole circuit with tt, ss and ff devices at every pairing of −40 and 85 °C with 3.135 and 3.465 V through supply start-up, power-down entry, an en glitch and a wake-up. Its largest HBT collector-emitter voltage is 1.26 V, with ss devices at −40 °C and 3.465 V, against 1.5 V (signoff run of commit f262c3f, extracted core). Before vqh and vg's replica stood on vb it was 1.528 V with ff devices at −40 °C and 3.465 V (failure note on the HBT overstress at wake-up, cold and high supply).
+Four crossings were run once, outside CI, on the block benches only: ss devices at −40 °C and 3.465 V, ff devices at 85 °C and 3.135 V, and ss and ff devices at 27 °C and 3.3 V with the passives at the opposite corner to the transistors. Every block row held there on the circuit that the crossings note names, which came before the rails stood on vb; they were not run again since. The figures are in the crossings note. The other whole-circuit benches were not run at these crossings, and fast devices at −40 °C with the high supply and typical devices at the extremes were not among them. The wake bench's row wake_hbt_vce runs the whole circuit with tt, ss and ff devices at every pairing of −40 and 85 °C with 3.135 and 3.465 V through supply start-up, power-down entry, an en glitch and a wake-up. Its largest HBT collector-emitter voltage is 1.26 V, with ss devices at −40 °C and 3.465 V, against 1.5 V (CI run of commit 6db2eaf, extracted core). Before vqh and vg's replica stood on vb it was 1.528 V with ff devices at −40 °C and 3.465 V (failure note on the HBT overstress at wake-up, cold and high supply).
 
 ## Decoder
 
