@@ -144,7 +144,7 @@ make sweep        # installs what is needed, sweeps all 64 x 8 states at tt and 
 bash .ci/run      # installs what is needed, runs the unit tests and the whole sign-off
 ```
 
-The CI run named under the results table (commit 6db2eaf, a clean clone with an empty HOME) ended with SIGNOFF OPEN for the phaser configuration (every miss is on the pending list, and the three planted faults of that configuration were caught) and SIGNOFF PASS for vm_core (DRC clean, LVS matching, the planted layout fault caught, phase bench on the extracted core at 0.38, 1.12, 1.52 and 0.89 deg at tt, ss_cold, ff_hot and ss_hot), and exit 0. It took 1,131 s of wall time on 8 cores and 7,677 CPU-seconds (user plus system of every child, as .ci/run prints them); the CI run of commit fea5c1b, before the operating-point seeds, took 23,298. That is over the 6,000 CPU-seconds that would leave room within CI's 120 minutes on a 2-core machine; a run of the same commit pinned to two cores (`taskset -c 0,1 bash .ci/run`) was started but had not finished when these figures were written, so its time is not recorded. Most of the count is operating points of the whole circuit, which plain Newton cannot find from scratch and which the seeds shorten, and the transients of the enable, state-step, wake and polarity-driver benches; the attempts are in the operating-point note in `doc/failures/`, and the budget is the open item cpu_budget in `signoff/pending`.
+The CI run named under the results table (commit 6db2eaf, a clean clone with an empty HOME) ended with SIGNOFF OPEN for the phaser configuration (every miss is on the pending list, and the three planted faults of that configuration were caught) and SIGNOFF PASS for vm_core (DRC clean, LVS matching, the planted layout fault caught, phase bench on the extracted core at 0.38, 1.12, 1.52 and 0.89 deg at tt, ss_cold, ff_hot and ss_hot), and exit 0. It took 1,131 s of wall time on 8 cores and 7,677 CPU-seconds (user plus system of every child, as .ci/run prints them); the CI run of commit fea5c1b, before the operating-point seeds, took 23,298. The same commit pinned to two cores (`taskset -c 0,1 bash .ci/run`, a clean clone with an empty HOME) ended with the same verdicts and exit 0 in 4,187 s of wall time and 8,059 CPU-seconds, within CI's 7,200 s on this machine; CPU-seconds differ by up to 1.8 times between machines, so a slower 2-core machine may not fit. Most of the count is operating points of the whole circuit, which plain Newton cannot find from scratch and which the seeds shorten, and the transients of the enable, state-step, wake and polarity-driver benches; the attempts are in the operating-point note in `doc/failures/`, and the budget is the open item cpu_budget in `signoff/pending`.
 
 The sign-off command `signoff` is a required tool and comes with the machine, as do ngspice 45, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `make check` runs `pytest`, draws vm_core (`make layout`, into `build/gds/`, never committed), compiles the seed element of the operating points (`build/seed.osdi`) and then runs `signoff run` whole on each configuration in `signoff/`: `phaser.toml` (every row of the specification, kind models) and `vm_core.toml` (the drawn core: DRC, LVS, extraction and the phase bench on its extracted netlist, kind analog). The last line that `signoff` prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is on the pending list, `signoff/pending`, which CI prints.
 
