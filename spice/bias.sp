@@ -65,8 +65,8 @@ xptat_kick ptat_gate kick vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17
 xptat_park ptat_gate en vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * In power-down the wide HBT's collector and base are otherwise held by nothing. Without
 * these the enable bench's power-down operating point at ss_cold failed on the wide HBT.
-xptat_clamp_collector ptat_collector enable_b vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xptat_clamp_base ptat_base enable_b vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xptat_clamp_collector ptat_collector enable_b vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; smallest switch: it carries only leakage
+xptat_clamp_base ptat_base enable_b vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; smallest switch: it carries only leakage
 
 * Two fifths of iref are PTAT and the rest follows the master. A whole PTAT iref lifts
 * the quads' pole at ss_hot from 24.4 to 30.3 GHz, but at ss_cold it takes the current 13%

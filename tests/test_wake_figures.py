@@ -5,16 +5,8 @@ import pytest
 
 from phaser import post
 from phaser.spicedata import BenchDataError
+from test_enable_figures import write_netlist
 from test_spicedata import write_binary_raw
-
-NETLIST = (".subckt top c e vss\n"
-           "XQ1 c base e vss npn13G2 Nx=1\n"
-           "XM1 c base e vss sg13_hv_nmos w=1u l=0.6u\n.ends\n")
-
-
-def write_netlist(folder):
-    (folder / "run.sp").write_text("title\nXdut a b 0 top\n")
-    (folder / "cells.spice").write_text(NETLIST)
 
 
 def write_run(path, peak_time, peak, stop=118e-9):
