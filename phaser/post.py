@@ -357,8 +357,36 @@ def wake_bench_figures(folder):
     return figures
 
 
+# Half-turn bench: the phase change of each run (gain state 0 each), in the order of
+# benches/half_turn.sp, and the time of its control edge
+HALF_TURNS = [(16, 48), (48, 16), (32, 0), (0, 32)]
+HALF_TURN_EDGE = 0.5e-9
+# each run must go on this long after its edge
+HALF_TURN_WINDOW = 2.5e-9
+
+
+def half_turn_figures(folder):
+    """Largest HBT collector-emitter voltage of each half-turn run, and of all four."""
+    figures = {}
+    for index, (first, second) in enumerate(HALF_TURNS):
+        data = read_raw(folder / f"half_turn_{index}")
+        time = data["time"]
+        if time[-1] < HALF_TURN_EDGE + HALF_TURN_WINDOW:
+            raise BenchDataError(f"half_turn_{index} ends at {time[-1] * 1e9:.3g} ns, "
+                                 f"under {HALF_TURN_WINDOW * 1e9:.3g} ns after its control edge")
+        vce, _, _, _, _ = device_voltages(folder, data)
+        highest = np.max(vce, axis=0)
+        figures[f"vce_max_{first}_to_{second}_v"] = float(np.max(highest))
+        figures[f"vce_max_time_{first}_to_{second}_ns"] = float(
+            (time[np.argmax(highest)] - HALF_TURN_EDGE) * 1e9)
+    figures["hbt_vce_max_v"] = metrics.worst(
+        [value for name, value in figures.items() if name.endswith("_v")])
+    return figures
+
+
 BENCHES = {
     "wake": wake_bench_figures,
+    "half_turn": half_turn_figures,
     "phase": phase_figures,
     "sweep": sweep_figures,
     "gain": gain_figures,
