@@ -54,8 +54,9 @@ while run < 4
     alter v$line dc = start
     alter v$line pwl = [ 0 $&start 0.5n $&start 0.6n $&changed ]
   end
-  * The largest VCE came within 1.5 ns of the edge in runs of 8 ns, and 10 ps steps gave
-  * the same figure as 2 ps within 0.1 mV (scratch runs with ff devices at -40 C and 3.465 V)
+  * Runs of 8 ns gave no figure over 0.3 mV above that of the first 2.5 ns after the
+  * edge, and 10 ps steps the same figure as 2 ps within 1 mV (scratch runs at 3.465 V with
+  * ff devices at -40 and 85 C and ss devices at -40 C)
   tran 10p 3n 0 10p
   write half_turn_$&run
   destroy

@@ -123,6 +123,11 @@ First cut
      - serious
      - vqh and vg's replica stand on vb; vb's follower four times wide.
      - ``wake_hbt_vce`` row (``wake`` bench, twelve crossings).
+   * - A half-turn phase change kicked a leaving quad base above vqh; a pair
+       reached 1.55 V at -40 C and 3.465 V.
+     - serious
+     - Weak pull-ups in the predrivers: the rail inverters' gates rise slowly.
+     - ``half_turn_hbt_vce`` row (``half_turn`` bench, twelve crossings).
    * - 3.86 to 3.99 V across sg13_hv devices at control edges.
      - serious
      - Level-shifter pull-downs switched at the source with charge cancellation;

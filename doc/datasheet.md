@@ -161,7 +161,6 @@ Each of these but the stretch row is open in `signoff/pending`, which CI prints,
 - **Gain change after a phase change** (state_step_gain, −6.48, −6.46 and −6.47 dB at tt, ss_cold and ss_hot against −6.5 to −7.5 dB). A 7 dB gain step through the decoder settles within 0.5 dB and 3° in 1.2 to 1.7 ns, but while vql is still coming back from a phase step a few ns earlier, the output stays a few tenths of a dB above its settled level.
 - **Gain across the band** (not a row): 2.27 dB of spread in the 64-state mean gain over 25 to 31 GHz at ff_hot against the 2 dB that the transformers were tuned to (1.30, 1.42 and 1.20 dB at tt, ss_cold and ss_hot). It grew from 1.80 dB when the gain stage's off gate lines moved from vss to the source level; the transformers have not been retuned.
 - **Bias rails at the end of a short enabled window.** When en falls 20.6 ns after rising, vb is 5 to 27 mV low, vqh 8 to 35 mV and vg 6 to 29 mV low, and vql up to 31 mV high; the output is settled by then.
-- **HBT voltage on a half-turn phase change** (half_turn_hbt_vce, 1.55, 1.53 and 1.50 V with ff, tt and ss devices at −40 °C and 3.465 V against 1.5 V). When every polarity line switches at once, a half-turn phase change puts up to 1.55 V across an HBT pair at −40 °C and 3.465 V. A quad base that leaves vqh is first kicked up through its rail inverter's gate, and the pair's collector follows it (half_turn bench, signoff sim on the circuit of commit 3e2b9fe, extracted core).
 - **Reverse emitter-base voltage on a state change** (not a row): up to 1.16 V at ff_hot while the decoder steps, against the BVEBO of about 1 V in the architecture; it was 1.05 V before vql moved 0.125 V lower.
 - **CI time.** The whole sign-off may not fit the 120 minutes of a 2-core machine; the figure and the count are in the open item cpu_budget.
 - **Peak gain** (stretch row, −12 dB) is met at ff_hot only: −12.5, −13.7, −10.6 and −17.7 dB at tt, ss_cold, ff_hot and ss_hot.
