@@ -64,9 +64,10 @@ compose wake_gain values 0 0 7
 * by 20 ns is seen unsettled in the last window. ngspice takes no second transient
 * operating point after a transient, so the circuit is reset between runs. Each
 * wake-up has its own reference run from the enabled operating point with the same
-* tone and en held high. The transients use KLU, set after each reset so that the
+* tone and en held high. The reference runs use KLU, set after each reset so that the
 * operating points above keep the default solver; it gives the same figures for about
-* a tenth less CPU.
+* a tenth less CPU. The wake-ups keep the default solver, because with KLU the
+* power-down operating point of phase state 16 failed at ss_cold (CI run of commit 3556eb9).
 let wake = 0
 while wake < 3
   let phase = wake_phase[wake]
@@ -74,7 +75,6 @@ while wake < 3
   let pass = 0
   while pass < 2
     reset
-    option klu
     foreach bit 0 1 2 3 4 5 6
       let row = table_g$bit
       alter vg$bit dc = row[gain] * high
@@ -86,6 +86,7 @@ while wake < 3
       alter v$line dc = row[phase] * high
     end
     if pass = 0
+      option klu
       alter vhold dc = high
       alter @ven[pulse] = [ 0 0 1.1n 100p 100p 20.6n 1 ]
       tran 2p 1.9n 0 2p

@@ -15,7 +15,8 @@ CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot"]
 # "configured" because the other blocks are not drawn
 NETLIST_OF_BENCH = {
     **{bench: "extracted core" for bench in
-       ("phase", "sweep", "gain", "mismatch", "enable", "wake", "state_change", "vm_core_blk")},
+       ("phase", "sweep", "gain", "mismatch", "enable", "wake", "half_turn", "state_change",
+        "vm_core_blk")},
     "state_step": "extracted core",
     "model": "model, fitted to the extracted core",
     "decoder": "RTL",

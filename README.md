@@ -63,7 +63,7 @@ It predicts all 64 × 8 states over 25 to 31 GHz. The bench fits it, compares it
 
 ## Results
 
-The figures below come from the run named under the table, at the four sign-off corners: tt (3.3 V, 27 °C), ss_cold (ss, 3.135 V, −40 °C), ff_hot (ff, 3.465 V, 85 °C) and ss_hot (ss, 3.135 V, 85 °C); the slow and fast corners carry their passive and HBT corners. wake_hbt_vce runs each corner's devices and passives at every pairing of −40 and 85 °C with 3.135 and 3.465 V and gives the worst pairing; ss_cold would repeat ss_hot's runs and is left out. vm_core is drawn, and every bench simulates its extracted netlist (capacitance only); the other blocks are schematics with junction areas and wire estimates. The last column says what a row's bench simulates: "extracted core" where it holds the drawn vm_core (the other blocks from their schematics), "schematic" for a block bench without it, RTL for the decoder bench and routed for the flow. signoff itself marks every analog row "schematic", because the other blocks are not drawn. The mismatch row is the worst of 30 fixed-seed samples at tt, with its mean and standard deviation under the table. A row that is not met is listed in `signoff/pending` with its reason.
+The figures below come from the run named under the table, at the four sign-off corners: tt (3.3 V, 27 °C), ss_cold (ss, 3.135 V, −40 °C), ff_hot (ff, 3.465 V, 85 °C) and ss_hot (ss, 3.135 V, 85 °C); the slow and fast corners carry their passive and HBT corners. wake_hbt_vce and half_turn_hbt_vce run each corner's devices and passives at every pairing of −40 and 85 °C with 3.135 and 3.465 V and give the worst pairing; ss_cold would repeat ss_hot's runs and is left out. vm_core is drawn, and every bench simulates its extracted netlist (capacitance only); the other blocks are schematics with junction areas and wire estimates. The last column says what a row's bench simulates: "extracted core" where it holds the drawn vm_core (the other blocks from their schematics), "schematic" for a block bench without it, RTL for the decoder bench and routed for the flow. signoff itself marks every analog row "schematic", because the other blocks are not drawn. The mismatch row is the worst of 30 fixed-seed samples at tt, with its mean and standard deviation under the table. A row that is not met is listed in `signoff/pending` with its reason.
 
 <!-- results start -->
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | Unit | Netlist |

@@ -69,7 +69,7 @@ The decoder drove the phaser in these runs (state_step bench in the CI run of co
 
 ## Results
 
-Every row of the specification at the four sign-off corners, with its limit and the worst margin over them: tt (3.3 V, 27 °C), ss_cold (ss, 3.135 V, −40 °C), ff_hot (ff, 3.465 V, 85 °C) and ss_hot (ss, 3.135 V, 85 °C), the slow and fast corners with their passive and HBT corners. wake_hbt_vce gives, at each corner's devices and passives, the worst of the pairings of −40 and 85 °C with 3.135 and 3.465 V; ss_cold would repeat ss_hot's runs and is left out. The last column says what the row's bench simulates: "extracted core" is the whole circuit with the drawn vm_core's extracted netlist (capacitance only) and the other blocks as schematics with junction areas and wire estimates; "schematic" is a block bench without the core; "model" is the fitted model; RTL and routed are the decoder's benches. A negative margin is a miss, and every miss is listed in the known limits.
+Every row of the specification at the four sign-off corners, with its limit and the worst margin over them: tt (3.3 V, 27 °C), ss_cold (ss, 3.135 V, −40 °C), ff_hot (ff, 3.465 V, 85 °C) and ss_hot (ss, 3.135 V, 85 °C), the slow and fast corners with their passive and HBT corners. wake_hbt_vce and half_turn_hbt_vce give, at each corner's devices and passives, the worst of the pairings of −40 and 85 °C with 3.135 and 3.465 V; ss_cold would repeat ss_hot's runs and is left out. The last column says what the row's bench simulates: "extracted core" is the whole circuit with the drawn vm_core's extracted netlist (capacitance only) and the other blocks as schematics with junction areas and wire estimates; "schematic" is a block bench without the core; "model" is the fitted model; RTL and routed are the decoder's benches. A negative margin is a miss, and every miss is listed in the known limits.
 
 <!-- results start -->
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | Worst margin | Unit | Netlist |
