@@ -1,22 +1,16 @@
 """Half-turn bench: the largest HBT collector-emitter voltage of each phase change."""
 
-import numpy as np
 import pytest
 
 from phaser import post
 from phaser.spicedata import BenchDataError
 from test_enable_figures import write_netlist
-from test_spicedata import write_binary_raw
+from test_wake_figures import write_run as write_wake_run
 
 
 def write_run(path, peak_time, peak, stop=3e-9):
-    """Collector 1.0 V over a grounded emitter, with a 0.2 ns wide triangle to peak at peak_time."""
-    time = np.linspace(0.0, stop, 3001)
-    collector = 1.0 + (peak - 1.0) * np.clip(1.0 - np.abs(time - peak_time) / 0.1e-9, 0.0, None)
-    data = {"time": time, "v(a)": collector, "v(b)": np.zeros_like(time),
-            "v(xdut.base)": np.full_like(time, 0.8)}
-    names = list(data)
-    write_binary_raw(path, names, np.column_stack([data[name] for name in names]))
+    """A 3 ns run with a 0.2 ns wide peak."""
+    write_wake_run(path, peak_time, peak, stop=stop, step=1e-12, width=0.2e-9)
 
 
 def write_runs(folder, peaks, times=(1.1e-9, 1.1e-9, 1.1e-9, 1.1e-9)):

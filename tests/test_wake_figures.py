@@ -9,10 +9,10 @@ from test_enable_figures import write_netlist
 from test_spicedata import write_binary_raw
 
 
-def write_run(path, peak_time, peak, stop=118e-9):
-    """Collector 1.0 V over a grounded emitter, with a 1 ns wide triangle to peak at peak_time."""
-    time = np.linspace(0.0, stop, 11801)
-    collector = 1.0 + (peak - 1.0) * np.clip(1.0 - np.abs(time - peak_time) / 0.5e-9, 0.0, None)
+def write_run(path, peak_time, peak, stop=118e-9, step=10e-12, width=1e-9):
+    """Collector 1.0 V over a grounded emitter, with a triangle of the given width to peak at peak_time."""
+    time = np.linspace(0.0, stop, int(round(stop / step)) + 1)
+    collector = 1.0 + (peak - 1.0) * np.clip(1.0 - np.abs(time - peak_time) / (width / 2), 0.0, None)
     data = {"time": time, "v(a)": collector, "v(b)": np.zeros_like(time),
             "v(xdut.base)": np.full_like(time, 0.8)}
     names = list(data)

@@ -60,6 +60,31 @@ about 0.25 ns, and its forming channel and the base draw charge from vqh, which 
 capacitance, so the follower gives little more than its 40 uA. Longer runs (8 ns)
 and 2 ps steps gave the same figures within 1 mV.
 
+The CI run of commit 653c3a0 gave the same half-turn figures. Against the CI run of
+commit 6db2eaf, the other figures that moved (extracted core unless named):
+
+- wake_hbt_vce 1.30, 1.30 and 1.31 V (tt, ff_hot and ss_hot devices), from 1.25, 1.24
+  and 1.26 V, at power-down entry with ss devices at -40 C and 3.465 V. There the
+  falling bases pulled a rail inverter's high gate, held by its weak pull-up, 0.9 V
+  below vdd while vqh was clamped; whether that sets the figure was not examined.
+- hbt_vce 1.18, 1.19, 1.30 and 1.10 V at tt, ss_cold, ff_hot and ss_hot, from 1.14,
+  1.14, 1.30 and 1.09 V.
+- A one-state change through the decoder settles in 2.14, 2.63, 1.63 and 2.55 ns, from
+  1.88, 2.38, 1.25 and 1.96 ns; a half turn in 4.00, 4.29, 3.70 and 5.18 ns, from 4.73,
+  5.18, 4.50 and 5.59 ns.
+- The listed misses: pol_drive_settle 13.2, 14.0, 12.5 and 16.8 ns, from 14.3, 15.3,
+  13.1 and 17.8 ns (schematic block bench); state_step_gain -6.452, -6.407 and -6.429 dB
+  at tt, ss_cold and ss_hot, from -6.477, -6.461 and -6.472 dB, still met at ff_hot
+  (-6.519 dB); hv_overstress 3.480 and 3.645 V at tt and ff_hot, from 3.471 and 3.642 V;
+  collector_pole 27.14 GHz at ss_hot, from 27.21 GHz (35.95 GHz at ss_cold, from 36.05).
+- The reverse emitter-base voltage while the decoder steps is 0.73, 0.54, 0.92 and
+  0.65 V, from 0.99, 0.78, 1.16 and 0.80 V.
+
+In the CI run of commit 3556eb9, the first with the fix, the enable bench's
+power-down operating point of the wake-up in phase state 16 failed at ss_cold with
+KLU, on the PTAT cell's wide HBT. It converges at once with the default solver, which
+the wake-ups now use.
+
 **Attempts.** Scratch runs of the four half turns with ff devices at -40 C and 3.465 V
 (extracted core, 2 ns after the edge), unless another crossing is named.
 

@@ -72,13 +72,13 @@ The figures below come from the run named under the table, at the four sign-off 
 | rms_gain_error | <= 0.6 | 0.3573 | 0.3383 | 0.392 | 0.3581 | dB | extracted core |
 | gain_step_error | <= 0.5 | 0.1753 | 0.2165 | 0.1156 | 0.1639 | dB | extracted core |
 | mismatch_rms_phase_error | <= 4 | 1.558 |  |  |  | deg | extracted core |
-| settle_time | <= 20 | 10.68 | 11.34 | 8.393 | 12.57 | ns | extracted core |
-| powerdown_current | <= 2 | 0.004795 | 0.01216 | 0.01118 | 0.02959 | uA | extracted core |
-| hbt_vce | <= 1.5 | 1.141 | 1.144 | 1.304 | 1.091 | V | extracted core |
-| supply_power | <= 10 | 9.774 |  |  |  | mW | extracted core |
+| settle_time | <= 20 | 10.77 | 11.38 | 8.393 | 12.57 | ns | extracted core |
+| powerdown_current | <= 2 | 0.004788 | 0.01216 | 0.01075 | 0.02956 | uA | extracted core |
+| hbt_vce | <= 1.5 | 1.183 | 1.189 | 1.303 | 1.099 | V | extracted core |
+| supply_power | <= 10 | 9.771 |  |  |  | mW | extracted core |
 | function_sweep | <= 3 | 0.3975 |  |  |  | deg | extracted core |
 | function_monotonic | >= 64 | 64 | 64 | 64 | 64 | steps | extracted core |
-| model_agreement | <= 0.7 | 0.003299 | 0.09841 | 0.1088 | 0.06217 | deg | model, fitted to the extracted core |
+| model_agreement | <= 0.7 | 0.003288 | 0.09849 | 0.1089 | 0.06222 | deg | model, fitted to the extracted core |
 | decoder_bench | <= 0 | 0 |  |  |  | mismatches | RTL |
 | decoder_reset | <= 0 | 0 |  |  |  | bits | RTL |
 | flow_setup_slack | >= 0 | 5.492 |  |  |  | ns | routed |
@@ -87,22 +87,23 @@ The figures below come from the run named under the table, at the four sign-off 
 | rms_phase_error_typical | <= 1.5 (stretch) | 0.378 |  |  |  | deg | extracted core |
 | peak_gain | >= -12 (stretch) | -12.48 | -13.73 | -10.61 | -17.74 | dB | extracted core |
 | state_step_control | <= 0 | 0 | 0 | 0 | 0 | pins | extracted core |
-| state_step_gain | >= -7.5 <= -6.5 | -6.477 | -6.461 | -6.534 | -6.472 | dB | extracted core |
+| state_step_gain | >= -7.5 <= -6.5 | -6.452 | -6.407 | -6.519 | -6.429 | dB | extracted core |
 | ppf_quadrature | <= 3 | 0.2138 | 1.801 | 2.508 | 1.665 | deg | model, fitted to the extracted core |
-| wake_hbt_vce | <= 1.5 | 1.252 |  | 1.238 | 1.262 | V | extracted core |
-| hv_overstress | <= 3.465 | 3.47 | 3.283 | 3.642 | 3.284 | V | extracted core |
+| wake_hbt_vce | <= 1.5 | 1.304 |  | 1.295 | 1.311 | V | extracted core |
+| half_turn_hbt_vce | <= 1.5 | 1.332 |  | 1.357 | 1.303 | V | extracted core |
+| hv_overstress | <= 3.465 | 3.48 | 3.317 | 3.645 | 3.304 | V | extracted core |
 | collector_current_constant | <= 1 | 0.4269 | 0.3609 | 0.4967 | 0.4805 | % | extracted core |
 | hbt_headroom | >= 0.4 | 0.5809 | 0.5386 | 0.6248 | 0.4789 | V | extracted core |
 | idac_sink_saturation | >= 0.02 | 0.08398 | 0.07329 | 0.07505 | 0.06032 | V | schematic |
-| collector_pole | >= 35 | 39.47 | 36.05 | 46.08 | 27.21 | GHz | extracted core |
+| collector_pole | >= 35 | 39.33 | 35.95 | 45.87 | 27.14 | GHz | extracted core |
 | level_shifter_delay | <= 1000 | 726.2 | 994.6 | 628.4 | 1154 | ps | schematic |
-| pol_drive_settle | <= 1000 | 1.433e+04 | 1.526e+04 | 1.311e+04 | 1.785e+04 | ps | schematic |
+| pol_drive_settle | <= 1000 | 1.315e+04 | 1.405e+04 | 1.252e+04 | 1.676e+04 | ps | schematic |
 | vg_loop_startup | <= 20 | 14.91 | 17.15 | 13.53 | 19.65 | ns | schematic |
 | vg_loop_stability | <= 5 | 4.255 | 6.215 | 4.005 | 5.215 | ns | schematic |
 | gain_stage_step_error | <= 0.5 | 0.1376 | 0.1471 | 0.1499 | 0.0727 | dB | schematic |
 
 mismatch_rms_phase_error at tt over 30 samples: worst 1.558, mean 0.7786, standard deviation 0.2424 deg.
-Figures from the CI run (.ci/run in a clean clone with an empty HOME, 8 cores) of commit 6db2eaf.
+Figures from the CI run (.ci/run in a clean clone with an empty HOME, 6 cores, beside a second CI run pinned to the other 2) of commit 653c3a0.
 <!-- results end -->
 
 Every row is met at every corner in that run except the open items in `signoff/pending`, which CI prints with their figures and recorded attempts. peak_gain, a stretch row, is met at ff_hot only.
@@ -113,21 +114,21 @@ The benches also print figures that no row holds, from the same run (extracted c
 |---|---|---|---|---|---|---|
 | 64-state mean gain spread over 25 to 31 GHz | phase | 1.30 | 1.42 | 2.27 | 1.20 | dB |
 | phase spread over the 8 gain states, worst phase state | gain | 0.73 | 0.36 | 1.15 | 0.69 | deg |
-| settle time, phase states 0 / 16 at gain 0 and 8 at gain 7 (the bench's three states, not a bound over every state) | enable | 7.4 / 7.4 / 10.7 | 11.3 / 11.3 / 11.3 | 8.4 / 8.4 / 8.3 | 12.6 / 12.6 / 12.3 | ns |
+| settle time, phase states 0 / 16 at gain 0 and 8 at gain 7 (the bench's three states, not a bound over every state) | enable | 7.4 / 7.4 / 10.8 | 11.4 / 11.3 / 11.4 | 8.4 / 8.4 / 8.3 | 12.6 / 12.6 / 12.3 | ns |
 | power-down current after a wake and sleep cycle | enable | 0.0048 | 0.012 | 0.011 | 0.030 | uA |
 | largest reverse emitter-base voltage of any HBT | enable | 0.52 | 0.58 | 0.43 | 0.45 | V |
-| largest voltage across an sg13_hv device at the en edges | enable | 3.57 | 3.40 | 3.71 | 3.39 | V |
+| largest voltage across an sg13_hv device at the en edges | enable | 3.57 | 3.40 | 3.72 | 3.39 | V |
 | lowest tail voltage after en falls | enable | -0.094 | -0.081 | -0.097 | -0.097 | V |
-| last bias rail within 10 mV of its final value, after en rises | enable | 20.7 | 20.7 | 20.2 | 20.7 | ns |
-| collector-node capacitance | vm_core_blk | 64.9 | 70.4 | 58.4 | 74.7 | fF |
+| last bias rail within 10 mV of its final value, after en rises | enable | 20.7 | 20.7 | 20.3 | 20.7 | ns |
+| collector-node capacitance | vm_core_blk | 64.7 | 70.2 | 58.3 | 74.6 | fF |
 | auxiliary weight, inverted over in phase (ideal 0.75) | vm_core_blk | 0.744 | 0.743 | 0.745 | 0.740 | |
-| rise of vql when mi and ai switch | pol_drive_blk | 470 | 414 | 508 | 400 | mV |
+| rise of vql when mi and ai switch | pol_drive_blk | 376 | 350 | 403 | 331 | mV |
 | vg dip under the 0.52 pC kick | bias_blk | 312 | 304 | 326 | 302 | mV |
-| load edge to 0.5 dB and 3° of the new state, half turn / one state / 7 dB gain step, through the decoder | state_step | 4.73 / 1.88 / 1.36 | 5.18 / 2.38 / 1.71 | 4.50 / 1.25 / 1.18 | 5.59 / 1.96 / 1.68 | ns |
-| largest voltage across an sg13_hv device while the decoder steps | state_step | 3.51 | 3.32 | 3.69 | 3.31 | V |
-| largest reverse emitter-base voltage of any HBT while the decoder steps | state_step | 0.99 | 0.78 | 1.16 | 0.80 | V |
+| load edge to 0.5 dB and 3° of the new state, half turn / one state / 7 dB gain step, through the decoder | state_step | 4.00 / 2.14 / 1.36 | 4.29 / 2.63 / 1.73 | 3.70 / 1.63 / 1.20 | 5.18 / 2.55 / 1.68 | ns |
+| largest voltage across an sg13_hv device while the decoder steps | state_step | 3.56 | 3.38 | 3.72 | 3.39 | V |
+| largest reverse emitter-base voltage of any HBT while the decoder steps | state_step | 0.73 | 0.54 | 0.92 | 0.65 | V |
 
-The lowest HBT collector-emitter voltage over the enabled operating points that the enable bench prints (down to -0.22 V at ss_cold) belongs to the pair of a path with no tail current, whose tail floats a little above its collectors; the conducting devices are judged by hbt_headroom. The bias settle figure reads the whole enabled window at every corner except ff_hot, because when en falls vb is still 5 to 27 mV below its final value, vqh 8 to 35 mV and vg 6 to 29 mV below theirs, and vql up to 31 mV above its own (open item vb_settling). The reverse emitter-base voltage while the decoder steps reaches 1.16 V at ff_hot, against the BVEBO of about 1 V in the architecture (1.05 V before vql moved 0.125 V lower; open item veb_reverse_state_step).
+The lowest HBT collector-emitter voltage over the enabled operating points that the enable bench prints (down to -0.22 V at ss_cold) belongs to the pair of a path with no tail current, whose tail floats a little above its collectors; the conducting devices are judged by hbt_headroom. The bias settle figure reads the whole enabled window at every corner except ff_hot, because when en falls vb is still 5 to 27 mV below its final value, vqh 8 to 35 mV and vg 6 to 29 mV below theirs, and vql up to 29 mV above its own (open item vb_settling). The reverse emitter-base voltage while the decoder steps reaches 0.92 V at ff_hot, against the BVEBO of about 1 V in the architecture (1.16 V before the polarity drivers' gates rose slowly; open item veb_reverse_state_step).
 
 ![Phase error and gain of the 64 states at tt](doc/plots/phase_states_tt.png)
 
@@ -144,7 +145,7 @@ make sweep        # installs what is needed, sweeps all 64 x 8 states at tt and 
 bash .ci/run      # installs what is needed, runs the unit tests and the whole sign-off
 ```
 
-The CI run named under the results table (commit 6db2eaf, a clean clone with an empty HOME) ended with SIGNOFF OPEN for the phaser configuration (every miss is on the pending list, and the three planted faults of that configuration were caught) and SIGNOFF PASS for vm_core (DRC clean, LVS matching, the planted layout fault caught, phase bench on the extracted core at 0.38, 1.12, 1.52 and 0.89 deg at tt, ss_cold, ff_hot and ss_hot), and exit 0. It took 1,131 s of wall time on 8 cores and 7,677 CPU-seconds (user plus system of every child, as .ci/run prints them); the CI run of commit fea5c1b, before the operating-point seeds, took 23,298. The same commit pinned to two cores (`taskset -c 0,1 bash .ci/run`, a clean clone with an empty HOME) ended with the same verdicts and exit 0 in 4,187 s of wall time and 8,059 CPU-seconds, within CI's 7,200 s on this machine; CPU-seconds differ by up to 1.8 times between machines, so a slower 2-core machine may not fit. Most of the count is operating points of the whole circuit, which plain Newton cannot find from scratch and which the seeds shorten, and the transients of the enable, state-step, wake and polarity-driver benches; the attempts are in the operating-point note in `doc/failures/`, and the budget is the open item cpu_budget in `signoff/pending`.
+The CI run named under the results table (commit 653c3a0, a clean clone with an empty HOME, pinned to 6 of the machine's 8 cores while a second clean-clone CI run of the same commit was pinned to the other 2) ended with SIGNOFF OPEN for the phaser configuration (every miss is on the pending list, and the three planted faults of that configuration were caught) and SIGNOFF PASS for vm_core (DRC clean, LVS matching, the planted layout fault caught, phase bench on the extracted core at 0.38, 1.12, 1.52 and 0.89 deg at tt, ss_cold, ff_hot and ss_hot), and exit 0. It took 3,086 s of wall time and 16,685 CPU-seconds (user plus system of every child, as .ci/run prints them). This machine is about twice as slow as the one of the earlier CI runs: the CI run of commit 3556eb9 on 8 cores took 2,176 s and 14,830 CPU-seconds (three scratch simulations shared its last three minutes), where the CI run of commit 6db2eaf had taken 1,131 s and 7,677 on the earlier machine, and the gain bench at tt took 594 s in that run against 188 CPU-seconds for commit 3900c33 on the earlier machine. The half-turn bench is 484 s of that count. Most of the count is operating points of the whole circuit, which plain Newton cannot find from scratch and which the seeds shorten, and the transients of the enable, state-step, wake and polarity-driver benches; the attempts are in the operating-point note in `doc/failures/`, and the budget, with the two-core runs, is the open item cpu_budget in `signoff/pending`.
 
 The sign-off command `signoff` is a required tool and comes with the machine, as do ngspice 45, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `make check` runs `pytest`, draws vm_core (`make layout`, into `build/gds/`, never committed), compiles the seed element of the operating points (`build/seed.osdi`) and then runs `signoff run` whole on each configuration in `signoff/`: `phaser.toml` (every row of the specification, kind models) and `vm_core.toml` (the drawn core: DRC, LVS, extraction and the phase bench on its extracted netlist, kind analog). The last line that `signoff` prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is on the pending list, `signoff/pending`, which CI prints.
 

@@ -50,21 +50,21 @@ en is independent of the decoder. The control lines may change while en is low, 
 
 ## Operating modes
 
-- **Enabled.** 9.77 mW from vdd at tt (CI run of commit 6db2eaf, the run of the results table, extracted core). The quads' current does not depend on the state.
+- **Enabled.** 9.77 mW from vdd at tt (CI run of commit 653c3a0, the run of the results table, extracted core). The quads' current does not depend on the state.
 - **Power-down.** en low. Every bias rail is pulled to vss and no resistor stays across the supply; 0.005 to 0.030 µA from vdd over the four corners, also after a wake and sleep cycle (same run).
-- **Wake-up.** From en rising to the output within 0.5 dB and 3° of its final value: 10.7, 11.3, 8.4 and 12.6 ns at tt, ss_cold, ff_hot and ss_hot against the 20 ns of the specification (same run, enable bench). Each is the worst of the three states that the bench runs, phase states 0 and 16 at gain state 0 and phase state 8 at gain state 7, not a bound over every state. The bias rails are precharged first and the DAC reference is released after them; vqh and vg's replica stand on vb, so the quad rails and the gain-stage gates come up behind it. When en falls 20.6 ns after rising, vb is still 5 to 27 mV below its final value (see the known limits).
-- **State change.** A load edge moves every changed control line through its level shifter in 0.6 ns (ff_hot) to 1.0 ns (ss_cold). A half-turn phase change settles in 4.5 to 5.6 ns and a one-state change in 1.3 to 2.4 ns, because the quad bases wait for the base rails to recover (see the known limits). A change of the gain word draws up to 0.52 pC from vg, whose 1 pF reservoir and follower hold the dip to about 0.3 V; every gate that is on moves with vg, so the segments keep their shares and a 7 dB step settles in 1.2 to 1.7 ns (same run). The decoder-driven state-change bench measures the time from the load edge to the output within 0.5 dB and 3° of the new state.
+- **Wake-up.** From en rising to the output within 0.5 dB and 3° of its final value: 10.8, 11.4, 8.4 and 12.6 ns at tt, ss_cold, ff_hot and ss_hot against the 20 ns of the specification (same run, enable bench). Each is the worst of the three states that the bench runs, phase states 0 and 16 at gain state 0 and phase state 8 at gain state 7, not a bound over every state. The bias rails are precharged first and the DAC reference is released after them; vqh and vg's replica stand on vb, so the quad rails and the gain-stage gates come up behind it. When en falls 20.6 ns after rising, vb is still 5 to 27 mV below its final value (see the known limits).
+- **State change.** A load edge moves every changed control line through its level shifter in 0.6 ns (ff_hot) to 1.0 ns (ss_cold). The polarity drivers' predrivers pull up through a third of their pull-down's width, so a rail inverter's gate rises about four times slower than it falls. The PMOS that lets a base leave vqh then turns off slowly enough to give its channel charge back to vqh, and the gate that falls leads, so the new high base is on vqh before the old one leaves it. Through the half turns that switch every polarity line, no HBT sees more than 1.36 V at any pairing of −40 and 85 °C with 3.135 and 3.465 V (half_turn_hbt_vce, same run). A half-turn phase change settles in 3.7 to 5.2 ns and a one-state change in 1.6 to 2.6 ns, because the quad bases wait for the base rails to recover (see the known limits). A change of the gain word draws up to 0.52 pC from vg, whose 1 pF reservoir and follower hold the dip to about 0.3 V; every gate that is on moves with vg, so the segments keep their shares and a 7 dB step settles in 1.2 to 1.7 ns (same run). The decoder-driven state-change bench measures the time from the load edge to the output within 0.5 dB and 3° of the new state.
 
 <!-- state step start -->
 | Step (load edge to 0.5 dB and 3° of the new state) | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
-| half turn, phase state 0 to 32 at maximum gain | 4.73 ns | 5.18 ns | 4.50 ns | 5.59 ns |
-| one state, 32 to 33 at maximum gain | 1.88 ns | 2.38 ns | 1.25 ns | 1.96 ns |
-| gain state 0 to 7 at phase state 33 | 1.36 ns | 1.71 ns | 1.18 ns | 1.68 ns |
-| output change over the last ns of the gain step's 6 ns window | −6.48 dB | −6.46 dB | −6.53 dB | −6.47 dB |
-| largest voltage across an sg13_hv device over the run | 3.51 V | 3.32 V | 3.69 V | 3.31 V |
+| half turn, phase state 0 to 32 at maximum gain | 4.00 ns | 4.29 ns | 3.70 ns | 5.18 ns |
+| one state, 32 to 33 at maximum gain | 2.14 ns | 2.63 ns | 1.63 ns | 2.55 ns |
+| gain state 0 to 7 at phase state 33 | 1.36 ns | 1.73 ns | 1.20 ns | 1.68 ns |
+| output change over the last ns of the gain step's 6 ns window | −6.45 dB | −6.41 dB | −6.52 dB | −6.43 dB |
+| largest voltage across an sg13_hv device over the run | 3.56 V | 3.38 V | 3.72 V | 3.39 V |
 
-The decoder drove the phaser in these runs (state_step bench in the CI run of commit 6db2eaf, extracted core, schematic blocks); every control pin was at the table's level before each next load (state_step_control row). The half turn is set by the quad bases waiting for vql. The 7 dB gain step settles within 0.5 dB and 3° in under 2 ns, but 4 to 6 ns after it the output is still a few tenths of a dB above its settled level, because vql is still coming back from the phase step before it; the state_step_gain row (−6.5 to −7.5 dB) is missed by 0.02 to 0.04 dB at tt, ss_cold and ss_hot. An HBT's emitter-base junction is reverse biased by up to 0.99, 0.78, 1.16 and 0.80 V during the steps, which no row holds, against the BVEBO of about 1 V in the architecture (0.43 to 0.58 V at the en edges).
+The decoder drove the phaser in these runs (state_step bench in the CI run of commit 653c3a0, extracted core, schematic blocks); every control pin was at the table's level before each next load (state_step_control row). The half turn is set by the quad bases waiting for vql. The 7 dB gain step settles within 0.5 dB and 3° in under 2 ns, but 4 to 6 ns after it the output is still a few tenths of a dB above its settled level, because vql is still coming back from the phase step before it; the state_step_gain row (−6.5 to −7.5 dB) is missed by 0.05 to 0.09 dB at tt, ss_cold and ss_hot. An HBT's emitter-base junction is reverse biased by up to 0.73, 0.54, 0.92 and 0.65 V during the steps, which no row holds, against the BVEBO of about 1 V in the architecture (0.43 to 0.58 V at the en edges).
 <!-- state step end -->
 
 ## Results
@@ -78,13 +78,13 @@ Every row of the specification at the four sign-off corners, with its limit and 
 | rms_gain_error | <= 0.6 | 0.3573 | 0.3383 | 0.392 | 0.3581 | 0.208 | dB | extracted core |
 | gain_step_error | <= 0.5 | 0.1753 | 0.2165 | 0.1156 | 0.1639 | 0.2835 | dB | extracted core |
 | mismatch_rms_phase_error | <= 4 | 1.558 |  |  |  | 2.442 | deg | extracted core |
-| settle_time | <= 20 | 10.68 | 11.34 | 8.393 | 12.57 | 7.429 | ns | extracted core |
-| powerdown_current | <= 2 | 0.004795 | 0.01216 | 0.01118 | 0.02959 | 1.97 | uA | extracted core |
-| hbt_vce | <= 1.5 | 1.141 | 1.144 | 1.304 | 1.091 | 0.1959 | V | extracted core |
-| supply_power | <= 10 | 9.774 |  |  |  | 0.226 | mW | extracted core |
+| settle_time | <= 20 | 10.77 | 11.38 | 8.393 | 12.57 | 7.429 | ns | extracted core |
+| powerdown_current | <= 2 | 0.004788 | 0.01216 | 0.01075 | 0.02956 | 1.97 | uA | extracted core |
+| hbt_vce | <= 1.5 | 1.183 | 1.189 | 1.303 | 1.099 | 0.1965 | V | extracted core |
+| supply_power | <= 10 | 9.771 |  |  |  | 0.2286 | mW | extracted core |
 | function_sweep | <= 3 | 0.3975 |  |  |  | 2.603 | deg | extracted core |
 | function_monotonic | >= 64 | 64 | 64 | 64 | 64 | 0 | steps | extracted core |
-| model_agreement | <= 0.7 | 0.003299 | 0.09841 | 0.1088 | 0.06217 | 0.5912 | deg | model, fitted to the extracted core |
+| model_agreement | <= 0.7 | 0.003288 | 0.09849 | 0.1089 | 0.06222 | 0.5911 | deg | model, fitted to the extracted core |
 | decoder_bench | <= 0 | 0 |  |  |  | 0 | mismatches | RTL |
 | decoder_reset | <= 0 | 0 |  |  |  | 0 | bits | RTL |
 | flow_setup_slack | >= 0 | 5.492 |  |  |  | 5.492 | ns | routed |
@@ -93,22 +93,23 @@ Every row of the specification at the four sign-off corners, with its limit and 
 | rms_phase_error_typical | <= 1.5 (stretch) | 0.378 |  |  |  | 1.122 | deg | extracted core |
 | peak_gain | >= -12 (stretch) | -12.48 | -13.73 | -10.61 | -17.74 | -5.745 | dB | extracted core |
 | state_step_control | <= 0 | 0 | 0 | 0 | 0 | 0 | pins | extracted core |
-| state_step_gain | >= -7.5 <= -6.5 | -6.477 | -6.461 | -6.534 | -6.472 | -0.03949 | dB | extracted core |
+| state_step_gain | >= -7.5 <= -6.5 | -6.452 | -6.407 | -6.519 | -6.429 | -0.09306 | dB | extracted core |
 | ppf_quadrature | <= 3 | 0.2138 | 1.801 | 2.508 | 1.665 | 0.4922 | deg | model, fitted to the extracted core |
-| wake_hbt_vce | <= 1.5 | 1.252 |  | 1.238 | 1.262 | 0.2384 | V | extracted core |
-| hv_overstress | <= 3.465 | 3.47 | 3.283 | 3.642 | 3.284 | -0.1771 | V | extracted core |
+| wake_hbt_vce | <= 1.5 | 1.304 |  | 1.295 | 1.311 | 0.1891 | V | extracted core |
+| half_turn_hbt_vce | <= 1.5 | 1.332 |  | 1.357 | 1.303 | 0.1434 | V | extracted core |
+| hv_overstress | <= 3.465 | 3.48 | 3.317 | 3.645 | 3.304 | -0.1798 | V | extracted core |
 | collector_current_constant | <= 1 | 0.4269 | 0.3609 | 0.4967 | 0.4805 | 0.5033 | % | extracted core |
 | hbt_headroom | >= 0.4 | 0.5809 | 0.5386 | 0.6248 | 0.4789 | 0.07892 | V | extracted core |
 | idac_sink_saturation | >= 0.02 | 0.08398 | 0.07329 | 0.07505 | 0.06032 | 0.04032 | V | schematic |
-| collector_pole | >= 35 | 39.47 | 36.05 | 46.08 | 27.21 | -7.791 | GHz | extracted core |
+| collector_pole | >= 35 | 39.33 | 35.95 | 45.87 | 27.14 | -7.857 | GHz | extracted core |
 | level_shifter_delay | <= 1000 | 726.2 | 994.6 | 628.4 | 1154 | -153.5 | ps | schematic |
-| pol_drive_settle | <= 1000 | 1.433e+04 | 1.526e+04 | 1.311e+04 | 1.785e+04 | -1.685e+04 | ps | schematic |
+| pol_drive_settle | <= 1000 | 1.315e+04 | 1.405e+04 | 1.252e+04 | 1.676e+04 | -1.576e+04 | ps | schematic |
 | vg_loop_startup | <= 20 | 14.91 | 17.15 | 13.53 | 19.65 | 0.3538 | ns | schematic |
 | vg_loop_stability | <= 5 | 4.255 | 6.215 | 4.005 | 5.215 | -1.215 | ns | schematic |
 | gain_stage_step_error | <= 0.5 | 0.1376 | 0.1471 | 0.1499 | 0.0727 | 0.3501 | dB | schematic |
 
 mismatch_rms_phase_error at tt over 30 samples: worst 1.558, mean 0.7786, standard deviation 0.2424 deg.
-Figures from the CI run (.ci/run in a clean clone with an empty HOME, 8 cores) of commit 6db2eaf.
+Figures from the CI run (.ci/run in a clean clone with an empty HOME, 6 cores, beside a second CI run pinned to the other 2) of commit 653c3a0.
 <!-- results end -->
 
 ## Error budget
@@ -135,7 +136,7 @@ The budget makes two things plain. At the corners, most of the error is the tt t
 
 ## Mismatch
 
-The mismatch row runs the whole phaser at 28 GHz and tt for 30 fixed seeds, with the kit's mismatch models on every device. In the CI run of commit 6db2eaf the worst sample gave 1.56°, the mean 0.78° and the standard deviation 0.24°, against 4°. The split among device classes (HBTs, MOS, passives) is in the mismatch note.
+The mismatch row runs the whole phaser at 28 GHz and tt for 30 fixed seeds, with the kit's mismatch models on every device. In the CI run of commit 653c3a0 the worst sample gave 1.56°, the mean 0.78° and the standard deviation 0.24°, against 4°. The split among device classes (HBTs, MOS, passives) is in the mismatch note.
 
 ## Crossings
 
@@ -155,14 +156,15 @@ vm_core is drawn in KLayout from the kit's PCells (`layout/vm_core.py`) in 5,489
 
 Each of these but the stretch row is open in `signoff/pending`, which CI prints, with its recorded attempts in the failure notes.
 
-- **hv overstress on a state change** (3.47, 3.28 and 3.64 V against 3.465 V, met at ss_cold only). The gain stage's gate lines stop at their devices' source level, so its dump gates no longer swing below vss (3.91, 3.80 and 4.08 V before). A polarity-driver inverter's output leaves vss by 0.17 V at tt, and the IDAC's code inverters rise 0.18 V above vdd at ff_hot, where the limit equals vdd.
+- **hv overstress on a state change** (3.48 and 3.65 V at tt and ff_hot against 3.465 V, met at ss_cold and ss_hot). The gain stage's gate lines stop at their devices' source level, so its dump gates no longer swing below vss (3.91, 3.80 and 4.08 V before). A polarity-driver predriver's output goes 0.18 V below vss at tt and ff_hot, and the IDAC's code inverters rise 0.18 V above vdd at ff_hot, where the limit equals vdd.
 - **vg recovery after a gain change** (vg_loop_stability). vg is back within 0.5% of its level 4.3 and 4.0 ns after a 0.52 pC kick at tt and ff_hot, and 6.2 and 5.2 ns at ss_cold and ss_hot, against 5 ns. The dip itself does not upset the gain steps, because every gate that is on moves with vg.
-- **Quad bases on a phase change** (pol_drive_settle, 14.3, 15.3, 13.1 and 17.8 ns at tt, ss_cold, ff_hot and ss_hot against 1 ns). The base charge moves vql by 0.40 to 0.51 V, and the rails' followers bring it back at 20 to 40 µA. Three attempts in the bias cell (a reservoir between the rails kept through power-down, and two faster pull-downs on vql) are in the failure notes.
-- **Gain change after a phase change** (state_step_gain, −6.48, −6.46 and −6.47 dB at tt, ss_cold and ss_hot against −6.5 to −7.5 dB). A 7 dB gain step through the decoder settles within 0.5 dB and 3° in 1.2 to 1.7 ns, but while vql is still coming back from a phase step a few ns earlier, the output stays a few tenths of a dB above its settled level.
+- **Quad bases on a phase change** (pol_drive_settle, 13.2, 14.0, 12.5 and 16.8 ns at tt, ss_cold, ff_hot and ss_hot against 1 ns). The base charge moves vql by 0.33 to 0.40 V, and the rails' followers bring it back at 20 to 40 µA. Three attempts in the bias cell (a reservoir between the rails kept through power-down, and two faster pull-downs on vql) are in the failure notes.
+- **Gain change after a phase change** (state_step_gain, −6.45, −6.41 and −6.43 dB at tt, ss_cold and ss_hot against −6.5 to −7.5 dB). A 7 dB gain step through the decoder settles within 0.5 dB and 3° in 1.2 to 1.7 ns, but while vql is still coming back from a phase step a few ns earlier, the output stays a few tenths of a dB above its settled level.
 - **Gain across the band** (not a row): 2.27 dB of spread in the 64-state mean gain over 25 to 31 GHz at ff_hot against the 2 dB that the transformers were tuned to (1.30, 1.42 and 1.20 dB at tt, ss_cold and ss_hot). It grew from 1.80 dB when the gain stage's off gate lines moved from vss to the source level; the transformers have not been retuned.
-- **Bias rails at the end of a short enabled window.** When en falls 20.6 ns after rising, vb is 5 to 27 mV low, vqh 8 to 35 mV and vg 6 to 29 mV low, and vql up to 31 mV high; the output is settled by then.
-- **Reverse emitter-base voltage on a state change** (not a row): up to 1.16 V at ff_hot while the decoder steps, against the BVEBO of about 1 V in the architecture; it was 1.05 V before vql moved 0.125 V lower.
-- **CI time.** The whole sign-off may not fit the 120 minutes of a 2-core machine; the figure and the count are in the open item cpu_budget.
+- **Bias rails at the end of a short enabled window.** When en falls 20.6 ns after rising, vb is 5 to 27 mV low, vqh 8 to 35 mV and vg 6 to 29 mV low, and vql up to 29 mV high; the output is settled by then.
+- **Reverse emitter-base voltage on a state change** (not a row): up to 0.92 V at ff_hot while the decoder steps, against the BVEBO of about 1 V in the architecture; it was 1.16 V before the polarity drivers' gates rose slowly.
+- **State-change bench start** (not a row). The state-change bench takes its operating point with every control line low, which is no state of the table, and its lines step to state 0 at t = 0 without an edge, 1 ns before its own edges, so hv_overstress is read from a circuit that has not settled.
+- **CI time.** The whole sign-off took 14,830 CPU-seconds in the CI run of commit 3556eb9, on the machine of the results table's run, more than 2 cores give in 120 minutes; the figures are in the open item cpu_budget.
 - **Peak gain** (stretch row, −12 dB) is met at ff_hot only: −12.5, −13.7, −10.6 and −17.7 dB at tt, ss_cold, ff_hot and ss_hot.
 
 ## Plots
